@@ -186,12 +186,16 @@ def core_wire_loads(text):
 CMFB_PINS = {"fbp": "outp", "fbn": "outn", "cm_ctrl": "cm_fb"}
 
 
+# Rin and Rf stay out, because the held nodes set their currents.
+FEEDBACK_CELL = "lednam_feedback"
+
+
 def core_blocks(text):
     """Block instances of lednam_core as it wires them, without Rin and Rf."""
     lines = []
     for words in _core_body(text):
         cell = words[-1]
-        if words[0][0] not in "xX" or not cell.startswith("lednam_"):
+        if words[0][0] not in "xX" or not cell.startswith("lednam_") or cell == FEEDBACK_CELL:
             continue
         nodes = _grounded(words[1:-1])
         if cell == "lednam_cmfb":

@@ -245,7 +245,7 @@ def test_blocks_of_the_core():
     blocks = {line.split()[0]: line.split()[1:] for line in polebench.core_blocks(text)}
     assert blocks["Xcm"] == ["outp", "outn", "cm_fb", "nbias", "vdd", "0", "lednam_cmfb"]
     assert blocks["Xin"][4] == "cm_ctrl" and blocks["Xin"][-2] == "0"
-    assert "XRinp1" not in blocks and "XC1p" not in blocks
+    assert "Xfb" not in blocks and "XC1p" not in blocks
     assert "Xcomp" in blocks and len(blocks) == 10
     with pytest.raises(DataError, match="no block instances"):
         polebench.core_blocks(".subckt lednam_core a b\nR1 a b 1k\n.ends\n")
