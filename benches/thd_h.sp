@@ -7,9 +7,10 @@ Lednam THD, range H, 100 kHz into the line
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 
-* 2.0 Vpp differential at 0.9 V common mode through 100 ohm
-Vinp inp_s 0 sin(0.9 0.5 100k)
-Vinn inn_s 0 sin(0.9 -0.5 100k)
+* 0.505 V peak a side at 0.9 V common mode through 100 ohm
+* The source and Rin divide by 10.1/10, so the output is 2.0 Vpp.
+Vinp inp_s 0 sin(0.9 0.505 100k)
+Vinn inn_s 0 sin(0.9 -0.505 100k)
 Rsp inp_s inp 100
 Rsn inn_s inn 100
 

@@ -11,10 +11,10 @@ Xfb inp inn fbp fbn sum_p sum_n vss lednam_feedback
 Xin sum_p sum_n o1p o1n cm_ctrl pbias nbias pcas ncas vdd vss lednam_input_stage
 Xs2p o1p o2p pbias vdd vss lednam_pmos_stage
 Xs2n o1n o2n pbias vdd vss lednam_pmos_stage
-Xs3p o2p o3p nbias vdd vss lednam_nmos_stage
-Xs3n o2n o3n nbias vdd vss lednam_nmos_stage
-Xoutp o3p o2p outp vddo vss lednam_output_stage
-Xoutn o3n o2n outn vddo vss lednam_output_stage
+Xs3p o2p o3p gnp nbias vdd vss lednam_nmos_stage
+Xs3n o2n o3n gnn nbias vdd vss lednam_nmos_stage
+Xoutp o3p gnp outp nbias pbias vdd vddo vss lednam_output_stage
+Xoutn o3n gnn outn nbias pbias vdd vddo vss lednam_output_stage
 Xcm fbp fbn cm_ctrl nbias vdd vss lednam_cmfb
 Xbias ibias mode pbias nbias pcas ncas rep1 rep2 rep3 mode_h mode_l vdd vddo vss lednam_bias
 
@@ -30,6 +30,8 @@ Cw_o2p o2p vss 40f
 Cw_o2n o2n vss 40f
 Cw_o3p o3p vss 40f
 Cw_o3n o3n vss 40f
+Cw_gnp gnp vss 40f
+Cw_gnn gnn vss 40f
 Cw_outp outp vss 150f
 Cw_outn outn vss 150f
 .ends lednam_core

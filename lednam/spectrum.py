@@ -6,7 +6,7 @@ import numpy as np
 
 from .wave import DataError, resample
 
-HIGHEST_HARMONIC = 10
+HIGHEST_HARMONIC = 40
 
 
 @dataclass(frozen=True)
@@ -28,7 +28,7 @@ def _points(periods):
 
 
 def analyse(t, v, f0, periods, points=None):
-    """Fundamental and harmonics 2 to 10 over the last whole periods of a record.
+    """Fundamental and harmonics 2 to 40 over the last whole periods of a record.
 
     Returns a Tone. The fundamental is the complex peak amplitude with its
     phase taken against a cosine at the start of the analysed window, the

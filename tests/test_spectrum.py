@@ -31,9 +31,23 @@ def test_harmonics_and_thd_recovered():
     assert abs(result.fundamental) == pytest.approx(0.8, rel=1e-4)
     for order, level in HARMONICS_DBC.items():
         assert 20 * np.log10(result.harmonics[order] / 0.8) == pytest.approx(level, abs=0.1)
-    assert sorted(result.harmonics) == list(range(2, 11))
+    assert sorted(result.harmonics) == list(range(2, 41))
     expected = 10 * np.log10(sum(10 ** (level / 10) for level in HARMONICS_DBC.values()))
     assert result.thd_dbc == pytest.approx(expected, abs=0.1)
+
+
+def test_high_harmonics_count_up_to_the_40th():
+    # an edge shows as a comb of high orders that a sum to the 10th would miss
+    t = uneven_time(6, per_period=2000)
+    v = np.cos(2 * np.pi * F0 * t)
+    for order, level in {2: -80.0, 13: -62.0, 40: -70.0, 41: -40.0}.items():
+        v += 10 ** (level / 20) * np.cos(2 * np.pi * order * F0 * t)
+
+    result = spectrum.analyse(t, v, F0, 4)
+    expected = 10 * np.log10(10 ** -8.0 + 10 ** -6.2 + 10 ** -7.0)
+    assert result.thd_dbc == pytest.approx(expected, abs=0.05)
+    assert 20 * np.log10(result.harmonics[13]) == pytest.approx(-62.0, abs=0.05)
+    assert 41 not in result.harmonics
 
 
 def test_only_the_last_periods_are_analysed():
