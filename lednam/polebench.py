@@ -74,7 +74,7 @@ def _environment():
 
     # commands start in the project's root, which may be a fault's copy
     root = Path.cwd()
-    for part in ("circuit/lednam.spice", "benches/fixture.spice"):
+    for part in ("circuit/lednam.spice", "circuit/lednam_core.spice", "benches/fixture.spice"):
         if not (root / part).is_file():
             raise DataError(f"{root / part} not found, run from the project's root")
     return Setup(folder, root, Path(values["SIGNOFF_HEADER"]).resolve(),
@@ -167,7 +167,7 @@ def read_levels(path, vdd):
 def _core_body(text):
     body = re.search(r"(?ims)^\.subckt\s+lednam_core\b.*?$(.*?)^\.ends\b", text)
     if not body:
-        raise DataError("lednam_core not found in circuit/lednam.spice")
+        raise DataError("lednam_core not found in circuit/lednam_core.spice")
     return [line.split() for line in body[1].splitlines() if line.strip() and not line.startswith("*")]
 
 
@@ -254,7 +254,7 @@ def stimulus_control():
 
 
 def open_deck(setup, levels):
-    core = (setup.root / "circuit/lednam.spice").read_text()
+    core = (setup.root / "circuit/lednam_core.spice").read_text()
     return "\n".join([
         "Lednam poles: open stages with every node held",
         *_includes(setup),

@@ -9,6 +9,7 @@ from . import bench_io, iq, loop, settle, spectrum, wave
 from .bench_io import emit
 from .wave import DataError
 
+SETTLED = 1e-3
 MN_P = "@m.xdut.xcore.xoutp.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 MN_N = "@m.xdut.xcore.xoutn.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 LOOP_NAMES = ["v1p", "v1n", "i1p", "i1n", "v2p", "v2n", "i2p", "i2n"]
@@ -87,7 +88,7 @@ def quiescent(args, bench):
     drain_n = average(args.mn_n)
 
     # ngspice counts source current into the positive terminal
-    supply = -average("i(vddo)")
+    supply = -wave.settled_mean(t, data["i(vddo)"], args.window, SETTLED)
     per_side = iq.supply_per_side(supply, average("i(vinp)"), average("i(vinn)"))
     return [
         ("dev_pct", iq.deviation_pct(drain_p, drain_n, nominal)),
@@ -103,7 +104,7 @@ def power(args, bench):
     start = t[-1] - args.window
     bench.check_common_mode(wave.mean(t, common, start, t[-1]), "over the averaging window")
 
-    current = wave.mean(t, -data["i(vdd)"] - data["i(vddo)"], start, t[-1])
+    current = wave.settled_mean(t, -data["i(vdd)"] - data["i(vddo)"], args.window, SETTLED)
     return [("power_mw", 1e3 * bench.vdd * current)]
 
 

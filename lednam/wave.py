@@ -134,3 +134,19 @@ def mean(t, v, start, stop):
     """Time average of a non-uniformly sampled record over [start, stop]."""
     times, values = segment(t, v, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def settled_mean(t, v, window, tolerance):
+    """Time average over the last window, which must agree with the window before it.
+
+    A supply current that still drifts (slow well and reference nodes) would
+    otherwise read as settled. tolerance is relative to the last average.
+    """
+    stop = float(t[-1])
+    late = mean(t, v, stop - window, stop)
+    early = mean(t, v, stop - 2 * window, stop - window)
+    if abs(late - early) > tolerance * abs(late):
+        raise DataError(f"not settled: the mean moves from {early:.6g} to {late:.6g} "
+                        f"between the last two windows of {window:g} s")
+    return late
+

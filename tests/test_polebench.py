@@ -233,7 +233,7 @@ def test_levels_missing_node(tmp_path):
 # the command
 
 def test_wire_loads_of_the_core():
-    text = (ROOT / "circuit" / "lednam.spice").read_text()
+    text = (ROOT / "circuit" / "lednam_core.spice").read_text()
     loads = polebench.core_wire_loads(text)
     assert loads and all(line.split()[0][0] in "cC" and " vss" not in line.lower() for line in loads)
     with pytest.raises(DataError, match="lednam_core"):
@@ -241,7 +241,7 @@ def test_wire_loads_of_the_core():
 
 
 def test_blocks_of_the_core():
-    text = (ROOT / "circuit" / "lednam.spice").read_text()
+    text = (ROOT / "circuit" / "lednam_core.spice").read_text()
     blocks = {line.split()[0]: line.split()[1:] for line in polebench.core_blocks(text)}
     assert blocks["Xcm"] == ["outp", "outn", "cm_fb", "nbias", "vdd", "0", "lednam_cmfb"]
     assert blocks["Xin"][4] == "cm_ctrl" and blocks["Xin"][-2] == "0"

@@ -160,6 +160,16 @@ def test_power(tmp_path, monkeypatch, capsys):
     assert code == 0 and figures == {"power_mw": pytest.approx(20.0)}
 
 
+def test_power_refuses_a_current_still_moving(tmp_path, monkeypatch, capsys):
+    t = averaged_time()
+    write(tmp_path / "power.txt", {
+        "time": t, "v(outp)": 2.5 + 0 * t, "v(outn)": 2.5 + 0 * t,
+        "i(vdd)": -1e-3 * (1 + t / (100 * US)), "i(vddo)": settled(t, -9e-3, -3e-3)})
+    code, figures, out, err = run(monkeypatch, capsys, tmp_path, ["power", "--window", "5e-6"])
+
+    assert code == 1 and out == "" and "not settled" in err
+
+
 # settling benches
 
 def toggle_file(folder):

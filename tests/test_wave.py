@@ -108,3 +108,26 @@ def test_resample_and_window_checks():
         wave.resample(t, t, -0.5, 1.0, 4)
     with pytest.raises(DataError, match="empty window"):
         wave.mean(t, t, 0.5, 0.5)
+
+
+def test_settled_mean_of_a_flat_tail():
+    t = np.linspace(0, 20e-6, 401)
+    v = np.where(t < 8e-6, 5e-3, 2e-3)
+    assert wave.settled_mean(t, v, 5e-6, 1e-3) == pytest.approx(2e-3, rel=1e-12)
+
+
+def test_settled_mean_refuses_a_drift():
+    # 0.4 % a window, as a supply current with a slow well node still moving
+    t = np.linspace(0, 20e-6, 401)
+    v = 1e-3 * (1 + 800 * t)
+    with pytest.raises(DataError, match="not settled"):
+        wave.settled_mean(t, v, 5e-6, 1e-3)
+    with pytest.raises(DataError, match="not settled"):
+        wave.settled_mean(t, -v, 5e-6, 1e-3)
+    assert wave.settled_mean(t, v, 5e-6, 1e-2) == pytest.approx(1e-3 * (1 + 800 * 17.5e-6), rel=1e-9)
+
+
+def test_settled_mean_needs_two_windows():
+    t = np.linspace(0, 8e-6, 81)
+    with pytest.raises(DataError):
+        wave.settled_mean(t, np.ones_like(t), 5e-6, 1e-3)
