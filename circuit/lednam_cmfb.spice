@@ -7,12 +7,12 @@ XRsn outn vcm vss sky130_fd_pr__res_high_po w=0.69 l=205
 XCsp vcm outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCsn vcm outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* vdd/2 reference, 2 x 200 kohm and 40 pF to vss (4 us)
+* vdd/2 reference, 2 x 200 kohm and 40 pF to vss (4 us), the capacitor in 25 um MIM units
 * A slower reference would hold the output common mode back at power-up.
 XRr1 vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=410
 XRr2 vref vss vss sky130_fd_pr__res_high_po w=0.69 l=410
-XCr vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCr2 vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCr vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+XCr2 vref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 
 * error pair, 5 uA a side, degenerated so that the common-mode loop
 * gain stays below half the differential one

@@ -59,6 +59,19 @@ def thd(args, bench):
     ]
 
 
+def floor(args, bench):
+    """Least drain current of the output PMOS and NMOS over the analysed periods."""
+    data, t, _, common = _outputs(bench.path("thd.txt"), [*args.mp, *args.mn])
+    start = t[-1] - args.periods / args.f0
+    bench.check_common_mode(wave.mean(t, common, start, t[-1]), "over the analysed periods")
+
+    inside = t >= start
+    least = {kind: min(float(np.min(data[name][inside])) for name in names)
+             for kind, names in (("mp", args.mp), ("mn", args.mn))}
+    return [("floor_ma", 1e3 * min(least.values())),
+            ("floor_mp_ma", 1e3 * least["mp"]), ("floor_mn_ma", 1e3 * least["mn"])]
+
+
 def psrr(args, bench):
     data, t, output, common = _outputs(bench.path("psrr.txt"), ["v(vdd)"])
     start = t[-1] - args.periods / args.f0
