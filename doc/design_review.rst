@@ -129,3 +129,71 @@ Second review
        deviation larger in magnitude. The sides differ by a few percent in
        the mismatch samples.
      - iq and iq_mc, ``tests/test_iq.py``
+
+Third review
+------------
+
+The landed driver was read as netlists and waveforms, with thd_h rerun at
+every corner and its record analysed up to the 40th harmonic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - THD summed harmonics 2 to 10 only. The range H spectrum was a comb
+       that grew with order up to the 11th to 15th harmonic, and over
+       harmonics 2 to 40 thd_h was -56.8 dBc at ss_hot.
+     - serious
+     - The THD measurement sums harmonics 2 to 40 in both THD benches.
+     - thd_h and thd_l at every corner,
+       ``tests/test_spectrum.py::test_high_harmonics_count_up_to_the_40th``
+   * - T2
+     - Stage 3 left its linear range on every sinking half-cycle. Its input
+       device was a twentieth of Mn on the same gate (o2), so a 10 mA sink
+       pushed it to about 0.5 mA against its 75 uA load, o3 ran to the Mp
+       clamp and the C3 loop opened. The entry and exit were the edge in
+       the spectrum.
+     - serious
+     - A floating class-AB control (Mabp, Mabn) between the Mp gate (o3)
+       and the Mn gate (gn), both driven from stage 3, with Iq set by
+       translinear references at a ratio of 24. o2 now moves by about
+       6 mV on the full tone. The clamps are gone. THD over harmonics 2 to
+       40 is -90.4 dBc at ss_hot (schematic).
+     - thd_h at every corner, and the own row output_floor_mc (floor
+       bench, schematic, 16 samples at five corners, at least 0.3 mA in
+       both output devices)
+   * - T3
+     - The pole-spacing attempts had traded against a THD figure that hid
+       the edge.
+     - serious
+     - One more attempt after T2 with the lower fT that the pole bench
+       asks for (``doc/failures.rst``, Pole spacing). The pair p3, p4 stays
+       complex, so pole_ratio stays open.
+     - pole_ratio, listed in ``signoff/pending``
+   * - T4
+     - The output was 1.98 Vpp, because the 100 ohm source and Rin divide
+       the source.
+     - minor
+     - The THD benches drive 0.505 V a side, which gives 2.00 Vpp at the
+       output.
+     - thd_h and thd_l print vout_vpp (2.000 at tt)
+   * - T5
+     - psrr_1m read above 200 dB without mismatch.
+     - minor
+     - The locked row runs 16 mismatch samples at the four locked corners.
+     - psrr_1m (stretch)
+   * - T6
+     - Every operating point came from the transient fallback, and a
+       supply current read from a transient could still be moving.
+     - minor
+     - The loop bench's linearisation point was compared with the end of a
+       200 us transient (``doc/failures.rst``). The power and iq benches
+       read a supply current only when the means of the last two windows
+       agree within 0.1 %, and fail otherwise.
+     - power and iq, ``tests/test_wave.py``, ``tests/test_post.py``

@@ -87,6 +87,61 @@ clamp leaks a little at idle, which adds to the NMOS stage load and so to
 Iq, so its reference device is made twice as wide as one clamp unit. Iq now
 sits 1 to 5.5 % above nominal over the corners.
 
+Edge in the range H spectrum
+----------------------------
+
+The THD figure summed harmonics 2 to 10 only. Over harmonics 2 to 40 the
+range H spectrum was a comb that grew with order and peaked at the 11th to
+15th harmonic, and thd_h was -56.8 dBc at ss_hot, so the row was in fact
+missed. The cause was stage 3. Its input device shared the gate o2 with Mn
+at a twentieth of its width, so every 10 mA sinking peak drove it to about
+0.5 mA against the 75 uA of its load. o3 then ran to the Mp clamp (2.10 V
+at a 3.0 V supply, Mp down to 89 uA) for about 4 us of each 10 us period,
+and the C3 loop was open while it stayed there. No clamp setting can fix
+this, because any stage whose input is o2 must leave its range when o2
+moves by the 0.4 V that Mn needs.
+
+The output stage was redrawn with a floating class-AB control. Stage 3
+drives the Mp gate (o3) from its mirror and sinks its 100 uA load from the
+Mn gate (gn), and the floating pair Mabp and Mabn between the two gates
+carries that current. Their gate levels come from two translinear legs, so
+Iq is the reference current (50 uA) times the ratio of Mp and Mn to their
+references (24). Both output gates now follow stage 3, o2 moves by about 6 mV on
+the full tone, and the clamps are gone. Mabp has its n-well on its own
+source, because with the well on vddo its body effect left its gate bias
+about 0.1 V above vss at ss, -40 C and 3.0 V, too low for the sink that
+makes it. Mp was widened to 600 um so that its gate stays at least 1.2 V
+above vss while sourcing 10 mA there, which leaves Mabn its drain-source
+voltage. On the schematic (``signoff sim``, thd_h), THD over harmonics 2 to
+40 is -95.6 dBc at tt, -94.6 dBc at ss_cold and -90.4 dBc at ss_hot. The
+spectrum at ss_hot falls with order (3rd -93, 9th -104, 15th -121 dBc).
+Neither output device falls below 0.49 mA over the tone at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Date
+     - Change
+     - Result
+   * - 2026-12-23
+     - Floating class-AB control, references at a thirtieth of Mp and Mn
+     - iq +15.3 % (H) and +23.3 % (L) at tt, +31.3 % at ff_cold in
+       range L, so iq was missed
+   * - 2026-12-23
+     - References at a twenty-sixth. The output devices sit at a higher
+       drain-source voltage than their diode references, and the barrier
+       lowering that this leaves raised Iq by about 15 %
+     - iq +1.5 % (H) and +9.0 % (L) at tt, -9.1 % (H) at ss_cold and
+       +16.9 % (L) at ff_cold. iq_mc missed, +34.1 % at ff_cold in
+       range L (sample 15), because range L spreads more (sigma 5.4 %
+       against 3.2 % in range H there)
+   * - 2026-12-23
+     - References at a twenty-fourth, which centres the two ranges
+       together
+     - iq -15.8 to +8.9 % over the corners, iq_mc -19.7 to +24.9 %
+       (ff_cold, range L, sample 15), kept
+
 Limit cycle in range L
 ----------------------
 
@@ -101,7 +156,9 @@ loop was stable for small signals but had a large-signal cycle in which the
 inner loops open when o2 and o3 run to a rail. The minimum-current clamps of
 the previous section keep o2 and o3 off the rails, and the same sample then
 settles with a differential offset of 13 mV and Iq 5.2 % above nominal
-(``signoff run``, schematic, final sizes).
+(``signoff run``, schematic, final sizes). The clamps went with the
+floating class-AB control, which keeps both output devices conducting by
+itself, and the iq_mc samples of every corner were run again on it.
 
 Pole spacing
 ------------
@@ -147,10 +204,25 @@ at ss_hot needs the loop gain of an fT near 4 MHz or more.
        1 at ss_hot (p2 and p3 meet near 6.9 MHz) and at ff_cold (p3 and p4
        meet near 29 MHz), 1.66 at ss_cold. THD -57.9 dBc at ss_hot
 
+   * - 2026-12-23
+     - After the floating class-AB output stage (C1 3.0 pF, C2 5.1 pF,
+       C3 1.5 pF in range H), C1 doubled to 12 units, for an fT near
+       2.5 MHz as the spacing rule asks
+     - fT 2.62 MHz, p2 12.1 MHz real, p3 and p4 a complex pair at
+       23.2 MHz (damping 0.59), so ratio_min is still 1 in both ranges at
+       tt. THD in range H -74.1 dBc at ss_hot. Reverted
+
 The corners move the poles in opposite directions, p2 towards p3 when hot
 and p3 towards p4 when fast and cold, so a spacing of 2 over the corners
 needs about 2.5 at tt and fT near 2 MHz. No size set found so far holds
-both pole_ratio and thd_h. The sizes that meet thd_h are kept, and
+both pole_ratio and thd_h. After the output stage was redrawn, THD has
+room to spare, but the last attempt shows that a lower fT does not help.
+The complex pair comes from the inner loop through C3 and the output node,
+which C1 does not touch. Note that the pole bench holds o1, o2, o3 and the
+output, and leaves the Mn gate (gn) free inside the fitted admittances,
+which fit within 2.5 % at 10 MHz at tt. The pair near 23 MHz sits where gn
+has its own pole, so the figure is close but not exact until the bench
+holds gn as a fifth node. The sizes that meet thd_h are kept, and
 pole_ratio stays open with its figure of 1. The phase-margin rows, which
 judge the same loops directly, are met at every corner, with at least 60
 degrees differential and 47.6 degrees common mode.
@@ -206,3 +278,24 @@ any mismatch the error was -5.6 mV. Switching it off in the bias block gave
 its mismatch unbalances the fold currents, which the CMFB must then correct
 with a common-mode error. Four times as many units there halved that part,
 which left room for more degeneration.
+
+Operating point of the loop bench
+---------------------------------
+
+Every deck finds its operating point by a transient (``optran``), so the
+loop bench's linearisation point was compared once with the end of a
+200 us transient from the same deck (range H, 200 pF, schematic, copies of
+the ``signoff sim`` decks run in plain ngspice). At ss_cold every node that
+the loop passes through (sum, o1, o2, o3, gn, outputs, cm_ctrl and the bias
+lines) agrees within 0.003 mV, and at ff_hot_low within 0.03 mV, against a
+limit of 1 mV. The output-device drain currents agree within 0.07 %.
+
+The supply currents do not agree as well. At ff_hot_low the DC solution
+reads 819.0 uA from vdd and 3122.8 uA from vddo, and the transient
+785.5 uA and 3083.7 uA (1.9 % less in total). The transient's total current
+is flat to 1e-8 from 18 us to 1 ms (power bench, 200 us and 1 ms runs), so
+it is not a slow settling that a longer run would remove. Which devices
+carry the difference was not found. The power and iq benches read the
+transient, and they now fail unless the means over their last two windows
+agree within 0.1 %. The power rows have 34 % margin, which covers the
+difference either way.
