@@ -1,13 +1,22 @@
 * Lednam compensation: Miller capacitors and the range L capacitors of both sides
-.subckt lednam_compensation o1p o2p o3p outp o1n o2n o3n outn mode_h mode_l rep1 rep2 rep3 vdd vss
+.subckt lednam_compensation o1p o2p c3p o3p outp o1n o2n c3n o3n outn mode_h mode_l rep1 rep2 rep3 vdd vss
 
 * Miller capacitors, bottom plate on the output, in units of 250 um2
+* C3 returns to the cascode source of stage 3 (c3), not to the Mp gate,
+* so the inner loop sees C3 over the gate capacitance and the output pole
+* moves up. C1 12, C2 16 and C3 6 units are set by the margins at 200 pF.
 XC1p_1 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_2 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_3 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_4 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_5 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_6 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_7 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_8 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_9 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_10 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_11 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1p_12 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_1 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_2 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_3 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -18,15 +27,30 @@ XC2p_7 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_8 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_9 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_10 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3p_1 o3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3p_2 o3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3p_3 o3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_11 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_12 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_13 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_14 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_15 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_16 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_1 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_2 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_3 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_4 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_5 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3p_6 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_1 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_2 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_3 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_4 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_5 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1n_6 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_7 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_8 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_9 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_10 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_11 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC1n_12 o1n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_1 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_2 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_3 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -37,14 +61,25 @@ XC2n_7 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_8 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_9 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_10 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3n_1 o3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3n_2 o3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XC3n_3 o3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_11 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_12 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_13 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_14 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_15 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_16 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_1 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_2 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_3 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_4 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_5 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC3n_6 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * range L capacitors, switched at the inner plate
 * An open inner plate is parked on the replica of its node, so closing
 * the switch moves little charge. The PMOS n-wells stay on vdd because
-* o3 falls well below its quiescent level on sourcing peaks.
+* o3 falls well below its quiescent level on sourcing peaks. C3x goes to
+* the Mp gate (o3): on the cascode source it would meet the cascode's own
+* pole, which falls to about 9 MHz at the range L current.
 XC1xp_1 n1xp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1xp_2 n1xp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1xp_3 n1xp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -1,6 +1,7 @@
 * Lednam core: both sides, the common-mode loop and the bias
 * The core keeps the output-stage drains (outp, outn) apart from the
-* feedback and sense side (fbp, fbn) so that a loop probe can sit between.
+* Miller, feedback and sense side (fbp, fbn), which the wrapper joins to
+* them, so that a loop probe between the two opens every loop at once.
 .subckt lednam_core inp inn outp outn fbp fbn mode ibias vdd vddo vss
 
 * Rin and Rf
@@ -10,15 +11,15 @@ Xfb inp inn fbp fbn sum_p sum_n vss lednam_feedback
 Xin sum_p sum_n o1p o1n cm_ctrl pbias nbias pcas ncas vdd vss lednam_input_stage
 Xs2p o1p o2p pbias vdd vss lednam_pmos_stage
 Xs2n o1n o2n pbias vdd vss lednam_pmos_stage
-Xs3p o2p o3p gnp nbias vdd vss lednam_nmos_stage
-Xs3n o2n o3n gnn nbias vdd vss lednam_nmos_stage
+Xs3p o2p o3p c3p gnp pcas nbias vdd vss lednam_nmos_stage
+Xs3n o2n o3n c3n gnn pcas nbias vdd vss lednam_nmos_stage
 Xoutp o3p gnp outp nbias pbias vdd vddo vss lednam_output_stage
 Xoutn o3n gnn outn nbias pbias vdd vddo vss lednam_output_stage
 Xcm fbp fbn cm_ctrl nbias vdd vss lednam_cmfb
 Xbias ibias mode pbias nbias pcas ncas rep1 rep2 rep3 mode_h mode_l vdd vddo vss lednam_bias
 
 * Miller and range L capacitors with their switches
-Xcomp o1p o2p o3p outp o1n o2n o3n outn mode_h mode_l rep1 rep2 rep3 vdd vss lednam_compensation
+Xcomp o1p o2p c3p o3p fbp o1n o2n c3n o3n fbn mode_h mode_l rep1 rep2 rep3 vdd vss lednam_compensation
 
 * estimated wire loads, until the layout is extracted
 Cw_sump sum_p vss 30f
@@ -29,6 +30,8 @@ Cw_o2p o2p vss 40f
 Cw_o2n o2n vss 40f
 Cw_o3p o3p vss 40f
 Cw_o3n o3n vss 40f
+Cw_c3p c3p vss 40f
+Cw_c3n c3n vss 40f
 Cw_gnp gnp vss 40f
 Cw_gnn gnn vss 40f
 Cw_outp outp vss 150f

@@ -181,9 +181,10 @@ def core_wire_loads(text):
             for words in _core_body(text) if words[0][0] in "cC"]
 
 
-# The CMFB senses the outputs, as the wrapper ties fbp and fbn to them, and
-# drives its own node so that the common-mode loop can be held open there.
-CMFB_PINS = {"fbp": "outp", "fbn": "outn", "cm_ctrl": "cm_fb"}
+# The wrapper ties fbp and fbn to the outputs. The CMFB drives its own node
+# so that the common-mode loop can be held open there.
+OUTPUT_PINS = {"fbp": "outp", "fbn": "outn"}
+CMFB_PINS = {"cm_ctrl": "cm_fb"}
 
 
 # Rin and Rf stay out, because the held nodes set their currents.
@@ -197,7 +198,7 @@ def core_blocks(text):
         cell = words[-1]
         if words[0][0] not in "xX" or not cell.startswith("lednam_") or cell == FEEDBACK_CELL:
             continue
-        nodes = _grounded(words[1:-1])
+        nodes = [OUTPUT_PINS.get(node, node) for node in _grounded(words[1:-1])]
         if cell == "lednam_cmfb":
             nodes = [CMFB_PINS.get(node, node) for node in nodes]
         lines.append(" ".join([words[0], *nodes, cell]))

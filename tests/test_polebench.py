@@ -247,6 +247,7 @@ def test_blocks_of_the_core():
     assert blocks["Xin"][4] == "cm_ctrl" and blocks["Xin"][-2] == "0"
     assert "Xfb" not in blocks and "XC1p" not in blocks
     assert "Xcomp" in blocks and len(blocks) == 10
+    assert blocks["Xcomp"][4] == "outp" and blocks["Xcomp"][9] == "outn"
     with pytest.raises(DataError, match="no block instances"):
         polebench.core_blocks(".subckt lednam_core a b\nR1 a b 1k\n.ends\n")
 
