@@ -1,6 +1,6 @@
 Lednam loop gain, differential and common mode
 .include ../circuit/lednam.spice
-.param range_h=1 cload=100p
+.param range_h=1 cload=100p kick_n=-200u
 
 * supplies and bench sources
 Vdd vdd 0 {vdd}
@@ -20,11 +20,12 @@ Rl outp outn {range_h*100 + (1-range_h)*600}
 Clp outp 0 {cload}
 Cln outn 0 {cload}
 
-* Tian probes between the output-stage drains and the feedback side
+* Tian probes between the output-stage drains and the Miller, feedback
+* and sense side, and a 4 pC kick at 1 us for the transient
 Vprp outp fbp dc 0 ac 0
 Vprn outn fbn dc 0 ac 0
-Iprp 0 outp dc 0 ac 0
-Iprn 0 outn dc 0 ac 0
+Iprp 0 outp dc 0 ac 0 pulse(0 200u 1u 1n 1n 20n 1)
+Iprn 0 outn dc 0 ac 0 pulse(0 {kick_n} 1u 1n 1n 20n 1)
 
 Xdut inp inn outp outn fbp fbn mode ibias vdd vddo 0 lednam_core
 
@@ -87,5 +88,14 @@ let v2n = v(outn)
 let i2p = i(vprp)
 let i2n = i(vprn)
 wrdata loop_cm.txt v1p v1n i1p i1n v2p v2n i2p i2n
+
+* kicks: antiphase, then in phase
+save v(outp) v(outn)
+tran 1n 4u 0 1n
+wrdata kick_dm.txt v(outp) v(outn)
+alterparam kick_n=200u
+reset
+tran 1n 4u 0 1n
+wrdata kick_cm.txt v(outp) v(outn)
 .endc
 .end

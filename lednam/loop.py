@@ -58,10 +58,14 @@ class Margin:
 def phase_margin(f, T):
     """Smallest phase margin over every unity crossing of |T|.
 
-    The phase is unwrapped from the first frequency, where T of a
-    negative-feedback loop lies between 0 and -90 degrees, and the margin at a crossing
-    is 180 degrees plus that phase. Returns a Margin with the worst margin,
-    its frequency and all (frequency, margin) pairs.
+    The margin at a crossing is how far T lies from -1 there, in degrees of
+    phase either way: 180 less the magnitude of its phase wrapped into
+    (-180, 180]. With every loop opened at the output drains, the phase of T
+    rises through +90 degrees at low frequency, so a phase unwrapped from the
+    first point says nothing. This reading cannot tell a stable loop from
+    an unstable one with the same distance to -1, which the kick response
+    decides. Returns a Margin with the worst margin, its frequency and all
+    (frequency, margin) pairs.
     """
     f = np.asarray(f, dtype=float)
     T = np.asarray(T, dtype=complex)
@@ -78,8 +82,7 @@ def phase_margin(f, T):
     # Both ends must be decided, else a crossing may lie outside the sweep.
     if magnitude[0] <= 0:
         raise DataError(f"|T| = {abs(T[0]):.3g} at {f[0]:g} Hz, no loop gain at the first point")
-    # A dominant pole far below the sweep leaves T near -90 degrees at the
-    # first point; only a phase near 180 degrees there is positive feedback.
+    # A loop gain near -1 at the first point is positive feedback.
     if abs(phase[0]) > 135:
         raise DataError(f"T has {phase[0]:.0f} degrees at {f[0]:g} Hz, not a negative-feedback loop")
     if magnitude[-1] >= 0:
@@ -93,7 +96,30 @@ def phase_margin(f, T):
         fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         frequency = np.exp(logf[index] + fraction * (logf[index + 1] - logf[index]))
         angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        crossings.append((float(frequency), float(180 + angle)))
+        wrapped = (angle + 180) % 360 - 180
+        crossings.append((float(frequency), float(180 - abs(wrapped))))
 
     frequency, margin = min(crossings, key=lambda crossing: crossing[1])
     return Margin(margin, frequency, tuple(crossings))
+
+
+def ring_growth(t, v, kick, span):
+    """Ring left late in a kick response over the ring just after it.
+
+    The deviation from the mean of the last span is taken over the first
+    span after the kick and over the last span of the record, and the peak
+    of the later over the peak of the earlier is returned. A stable loop
+    gives far less than 1, a growing oscillation more.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if span <= 0 or kick < t[0] or kick + 2 * span > t[-1]:
+        raise DataError(f"a kick at {kick:g} s with spans of {span:g} s does not fit the record "
+                        f"{t[0]:g} to {t[-1]:g} s")
+    late = t >= t[-1] - span
+    final = np.mean(v[late])
+    early = (t >= kick) & (t <= kick + span)
+    first = np.max(np.abs(v[early] - final))
+    if first == 0:
+        raise DataError("the kick moved nothing")
+    return float(np.max(np.abs(v[late] - final)) / first)

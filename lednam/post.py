@@ -10,6 +10,7 @@ from .bench_io import emit
 from .wave import DataError
 
 SETTLED = 1e-3
+RING_LIMIT = 0.5
 MN_P = "@m.xdut.xcore.xoutp.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 MN_N = "@m.xdut.xcore.xoutn.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]"
 LOOP_NAMES = ["v1p", "v1n", "i1p", "i1n", "v2p", "v2n", "i2p", "i2n"]
@@ -183,11 +184,26 @@ def loop_gain(args, bench):
         except DataError as error:
             raise DataError(f"{path.name}: {error}") from None
 
+    # The margin reads the distance to -1, so the kick decides stability.
+    rings = {}
+    for mode in ("dm", "cm"):
+        path = bench.path(f"kick_{mode}.txt")
+        _, t, differential, common = _outputs(path)
+        try:
+            rings[mode] = loop.ring_growth(t, differential if mode == "dm" else common, args.kick, args.span)
+        except DataError as error:
+            raise DataError(f"{path.name}: {error}") from None
+        if rings[mode] >= RING_LIMIT:
+            raise DataError(f"{path.name}: the ring at the end is {rings[mode]:.3g} of its first peak, "
+                            f"the {mode} loop does not settle")
+
     return [
         ("pm_diff_deg", margins["dm"].phase_deg),
         ("pm_cm_deg", margins["cm"].phase_deg),
         ("f_diff_hz", margins["dm"].frequency_hz),
         ("f_cm_hz", margins["cm"].frequency_hz),
+        ("ring_dm", rings["dm"]),
+        ("ring_cm", rings["cm"]),
     ]
 
 
@@ -258,7 +274,10 @@ def _parser():
     command.add_argument("--case", type=_case, nargs="+", required=True, help="FILE:T0 per start-up case")
     command.set_defaults(handler=startup)
 
-    benches.add_parser("loop", help="differential and common-mode phase margins").set_defaults(handler=loop_gain)
+    command = benches.add_parser("loop", help="differential and common-mode phase margins")
+    command.add_argument("--kick", type=_positive, required=True, help="time of the current kick (s)")
+    command.add_argument("--span", type=_positive, required=True, help="window for the ring's peaks (s)")
+    command.set_defaults(handler=loop_gain)
     return parser
 
 

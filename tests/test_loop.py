@@ -176,13 +176,26 @@ def test_dominant_pole_below_the_sweep():
     assert margin.frequency_hz == pytest.approx(crossing, rel=0.01)
 
 
-def test_negative_margin_is_unwrapped():
+def test_margin_is_the_distance_to_minus_one():
+    # three poles: T passes -1 with 52 degrees to spare on the far side
     f = np.logspace(0, 7, 701)
     margin = loop.phase_margin(f, 100 / (1 + 1j * f / 1e3) ** 3)
 
     x = np.sqrt(100 ** (2 / 3) - 1)
-    assert margin.phase_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(x)), abs=0.1)
-    assert margin.phase_deg < -50
+    assert margin.phase_deg == pytest.approx(3 * np.degrees(np.arctan(x)) - 180, abs=0.1)
+    assert margin.phase_deg == pytest.approx(52.7, abs=0.1)
+
+
+def test_margin_of_a_phase_that_rises_past_180():
+    # as with every loop opened at the drains: +210.5 degrees at the crossing is 30.5 from -1
+    f = np.logspace(3, 8, 501)
+    phase = np.interp(np.log10(f), [3, 6, 8], [80, 204, 230])
+    T = 10 ** (5 - np.log10(f) * 5 / 6.5) * np.exp(1j * np.radians(phase))
+    margin = loop.phase_margin(f, T)
+
+    crossing = 10 ** 6.5
+    assert margin.frequency_hz == pytest.approx(crossing, rel=0.01)
+    assert margin.phase_deg == pytest.approx((204 + 26 * 0.25) - 180, abs=0.2)
 
 
 NODES = [1e2, 1e3, 1e4, 1e5, 1e6, 1e7]
@@ -239,3 +252,35 @@ def test_crossing_on_the_last_point_raises():
     ratio = ratio / abs(ratio[-1])
     with pytest.raises(DataError, match="sweep ends"):
         loop.phase_margin(f, ratio)
+
+
+def kick_response(growth, span=1e-6):
+    t = np.linspace(0, 6 * span, 6001)
+    after = np.clip(t - span, 0, None)
+    ring = np.where(t >= span, 0.02 * np.exp(growth * after / span) * np.sin(2 * np.pi * 10 * after / span), 0)
+    return t, 1.5 + ring
+
+
+@pytest.mark.parametrize("growth, low, high", [(-2.0, 0, 1e-3), (0.5, 5, 20)])
+def test_ring_growth(growth, low, high):
+    t, v = kick_response(growth)
+    assert low < loop.ring_growth(t, v, 1e-6, 1e-6) < high
+
+
+def test_ring_growth_of_a_known_decay():
+    t, v = kick_response(-1.0)
+    # peaks near e^-0.025 early and e^-4 late
+    assert loop.ring_growth(t, v, 1e-6, 1e-6) == pytest.approx(np.exp(-4.025 + 0.025), rel=0.05)
+
+
+@pytest.mark.parametrize("kick, span, message", [(5e-6, 1e-6, "does not fit"), (1e-6, 0, "does not fit")])
+def test_ring_growth_bad_windows(kick, span, message):
+    t, v = kick_response(-1.0)
+    with pytest.raises(DataError, match=message):
+        loop.ring_growth(t, v, kick, span)
+
+
+def test_ring_growth_of_nothing():
+    t = np.linspace(0, 6e-6, 601)
+    with pytest.raises(DataError, match="moved nothing"):
+        loop.ring_growth(t, np.ones_like(t), 1e-6, 1e-6)

@@ -263,15 +263,34 @@ def toy_margin(gain, shunt):
     return loop.phase_margin(f, ratio)
 
 
+LOOP = ["loop", "--kick", "1e-6", "--span", "0.5e-6"]
+
+
+def kick_files(folder, growth_dm=-4.0, growth_cm=-4.0):
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - 1e-6, 0, None)
+
+    def ring(growth):
+        return np.where(t >= 1e-6, 0.02 * np.exp(growth * after / 1e-6) * np.sin(2 * np.pi * 20e6 * after), 0)
+
+    for mode, growth in (("dm", growth_dm), ("cm", growth_cm)):
+        differential = ring(growth) if mode == "dm" else 0 * t
+        common = 2.5 + (ring(growth) if mode == "cm" else 0 * t)
+        write(folder / f"kick_{mode}.txt", {"time": t, "v(outp)": common + differential / 2,
+                                            "v(outn)": common - differential / 2})
+
+
 def test_loop(tmp_path, monkeypatch, capsys):
     for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
         shutil.copy(CASES / "toy_balanced" / name, tmp_path)
-    code, figures, _, err = run(monkeypatch, capsys, tmp_path, ["loop"])
+    kick_files(tmp_path)
+    code, figures, _, err = run(monkeypatch, capsys, tmp_path, LOOP)
 
     differential = toy_margin(1000, 1 / (1 / 1e3 + 1 / 2e3 + 1 / 500))
     common = toy_margin(200, 1 / (1 / 1e3 + 1 / 2e3))
     assert code == 0, err
-    assert list(figures) == ["pm_diff_deg", "pm_cm_deg", "f_diff_hz", "f_cm_hz"]
+    assert list(figures) == ["pm_diff_deg", "pm_cm_deg", "f_diff_hz", "f_cm_hz", "ring_dm", "ring_cm"]
+    assert figures["ring_dm"] == pytest.approx(np.exp(-4.0 * 2.5), rel=0.1)
     assert figures["pm_diff_deg"] == pytest.approx(differential.phase_deg, abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(common.phase_deg, abs=0.5)
     assert figures["f_diff_hz"] == pytest.approx(differential.frequency_hz, rel=0.01)
@@ -279,21 +298,37 @@ def test_loop(tmp_path, monkeypatch, capsys):
     assert common.phase_deg - differential.phase_deg > 10
 
 
+@pytest.mark.parametrize("growth_dm, growth_cm, mode", [(-4.0, 0.3, "cm"), (0.3, -4.0, "dm")])
+def test_loop_that_does_not_settle_fails(tmp_path, monkeypatch, capsys, growth_dm, growth_cm, mode):
+    for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
+        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
+    kick_files(tmp_path, growth_dm, growth_cm)
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 1 and out == "" and f"the {mode} loop does not settle" in err
+
+
 def test_loop_failures(tmp_path, monkeypatch, capsys):
     for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
         shutil.copy(CASES / "toy_balanced" / name, tmp_path)
+    kick_files(tmp_path)
 
-    code, _, out, err = run(monkeypatch, capsys, tmp_path, ["loop"], vdd="4.5")
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP, vdd="4.5")
     assert code == 1 and out == "" and "2.5000 V" in err
 
     lines = (tmp_path / "loop_cm.txt").read_text().splitlines()
     (tmp_path / "loop_cm.txt").write_text("\n".join(lines[:5] + [lines[5][:-20]] + lines[6:]) + "\n")
-    code, _, out, err = run(monkeypatch, capsys, tmp_path, ["loop"])
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
     assert code == 1 and out == "" and "loop_cm.txt" in err
 
     (tmp_path / "loop_cm.txt").unlink()
-    code, _, out, err = run(monkeypatch, capsys, tmp_path, ["loop"])
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
     assert code == 1 and out == "" and "not found" in err
+
+    for name in ("loop_dm.txt", "loop_cm.txt"):
+        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
+    (tmp_path / "kick_dm.txt").unlink()
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 1 and out == "" and "kick_dm.txt" in err
 
 
 # inputs that cannot be measured
