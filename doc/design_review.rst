@@ -197,3 +197,38 @@ every corner and its record analysed up to the 40th harmonic.
        read a supply current only when the means of the last two windows
        agree within 0.1 %, and fail otherwise.
      - power and iq, ``tests/test_wave.py``, ``tests/test_post.py``
+
+Review of the class-AB output stage
+-----------------------------------
+
+The new output stage and its part of the plan went to a reviewer with the
+specification before its layout started. The reviewer simulated every
+corner and held the output at a 10 mA peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ff_cold, range H, 200 pF per output, no signal: a common-mode kick
+       grows into a 27 MHz oscillation of 187 mV. The Miller loops had
+       about 0 to 3 degrees in common mode at 200 pF at every corner, and
+       the loop bench could not see them, because its probe did not open
+       them.
+     - serious
+     - The probe opens every loop at the drains, the bench kicks both
+       modes, and the inner loop uses cascode compensation with a
+       degenerated stage 3 (``doc/failures.rst``, Inner loops at 200 pF).
+     - pm_diff and pm_cm at every corner, 0 to 200 pF, both ranges;
+       ``tests/test_loop.py``, ``tests/test_post.py``
+
+The cases that held: Iq over the corners and under mismatch (worst
++24.9 % at ff_cold in range L), the output-device floor (0.43 mA or more),
+the headroom of the class-AB pair at a 10 mA peak (0.92 V across Mabp at
+tt, 0.35 V of gate bias against 0.14 V of saturation for Msp at ss_cold
+and 3.0 V), and THD in both ranges.

@@ -299,3 +299,67 @@ carry the difference was not found. The power and iq benches read the
 transient, and they now fail unless the means over their last two windows
 agree within 0.1 %. The power rows have 34 % margin, which covers the
 difference either way.
+
+Inner loops at 200 pF
+---------------------
+
+The loop bench had its probe between the output side and the feedback
+side, with the Miller capacitors on the output side, so it opened only the
+global loop and the common-mode loop. The three Miller loops of each side
+stayed closed and unmeasured. A transient with a 0.1 mA common-mode kick
+at ff_cold in range H with 200 pF per output grew into a 27 MHz oscillation
+of 187 mV peak to peak, while the bench reported 57 degrees. The
+oscillation is common mode and far above the 40th harmonic, so neither THD
+row saw it.
+
+The core now has the Miller capacitors on the feedback side (fbp, fbn),
+so the probe between the drains and that side opens every loop at once.
+The phase of that return ratio rises through +90 degrees at low frequency,
+so the margin is read as how far T lies from -1 at each unity crossing, and
+a current kick in each mode after the AC runs decides whether the loop is
+stable at all. With the earlier circuit at ff_cold and 200 pF the kick
+leaves a common-mode ring 1.26 times its first peak, and the bench fails.
+
+The cause was the ladder of the nested loops. In common mode at 200 pF the
+output pole (about 20 MHz) sat below f3 = gm3/(2 pi C3), which was 66 MHz,
+so the C2 path dominated the Mp gate at the inner crossover. Figures below
+are the worst of ff_cold, ff_hot_low and tt at 200 pF in range H, from
+``signoff sim`` of the loop bench (schematic), and THD in range H at
+ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Date
+     - Change
+     - Result
+   * - 2026-12-23
+     - As landed after the class-AB output stage, every loop opened
+     - differential 24.8, common mode 2.2 degrees at ff_cold. THD
+       -88.6 dBc
+   * - 2026-12-23
+     - A 2 pF capacitor between the Mp and Mn gates, to bypass the
+       class-AB pair's pole
+     - common mode 0.9 degrees, no gain. Reverted
+   * - 2026-12-23
+     - Stage 3 degenerated (5 kohm), C1 24 to 26 units, C2 24 to 26,
+       C3 5 to 6, range L extras 0, 6 and 6
+     - differential 59.3, common mode 53.5 degrees, but THD -52.2 dBc,
+       because f2 and f3 fell with fT. Reverted
+   * - 2026-12-23
+     - Cascode compensation of the inner loop, as in Pernici, Nicollini and
+       Castello, section IV: C3 returns to the source of a PMOS cascode
+       (M18) at the output of stage 3, which the inner loop sees over the
+       gate capacitance instead of through a Miller divider. Stage 3
+       degenerated (5 kohm). C1 12, C2 16, C3 6 units
+     - differential 55.8, common mode 50.0 degrees (ff_hot_low), THD
+       -73.4 dBc. Range L common mode fell to 34 degrees, because the
+       cascode's own pole drops to about 9 MHz at a quarter of the
+       current and C3x sat on it
+   * - 2026-12-23
+     - C3x moved to the Mp gate, so range L adds a plain Miller capacitor
+       beside the cascode one
+     - range L common mode 56.8 degrees or more. Every corner and load:
+       differential 55.8 and common mode 50.0 degrees worst (ff_hot_low,
+       range H, 200 pF), THD -73.2 dBc at ss_hot, kept
