@@ -5,7 +5,7 @@ CONFIG := signoff/lednam.toml
 MAIN_BENCHES := thd_h thd_l loop psrr iq power toggle startup poles
 TT_OUT := build/tt
 
-.PHONY: all tt test check signoff crossings plots clean
+.PHONY: all tt test check layout picture signoff crossings plots clean
 
 all: tt
 
@@ -17,6 +17,19 @@ tt:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core, from the Magic script, into build/layout
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/lednam_core.tcl > magic.log 2>&1 </dev/null; \
+	status=$$?; tail -n 5 magic.log; test $$status -eq 0 && test -s lednam_core.gds
+
+# picture of the drawn core, with the klayout module of PYTHON_EXE
+PYTHON_EXE ?= /opt/eda/bin/python3
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/lednam_core.gds lednam_core doc/img/layout.png
 
 signoff:
 	@echo "Open items (signoff/pending):"

@@ -162,7 +162,7 @@ every corner and its record analysed up to the 40th harmonic.
      - serious
      - A floating class-AB control (Mabp, Mabn) between the Mp gate (o3)
        and the Mn gate (gn), both driven from stage 3, with Iq set by
-       translinear references at a ratio of 24. o2 now moves by about
+       translinear references at a ratio of 23. o2 now moves by about
        6 mV on the full tone. The clamps are gone. THD over harmonics 2 to
        40 is -90.4 dBc at ss_hot (schematic).
      - thd_h at every corner, and the own row output_floor_mc (floor

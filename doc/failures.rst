@@ -106,7 +106,7 @@ drives the Mp gate (o3) from its mirror and sinks its 100 uA load from the
 Mn gate (gn), and the floating pair Mabp and Mabn between the two gates
 carries that current. Their gate levels come from two translinear legs, so
 Iq is the reference current (50 uA) times the ratio of Mp and Mn to their
-references (24). Both output gates now follow stage 3, o2 moves by about 6 mV on
+references (23). Both output gates now follow stage 3, o2 moves by about 6 mV on
 the full tone, and the clamps are gone. Mabp has its n-well on its own
 source, because with the well on vddo its body effect left its gate bias
 about 0.1 V above vss at ss, -40 C and 3.0 V, too low for the sink that
@@ -140,7 +140,27 @@ Neither output device falls below 0.49 mA over the tone at ss_hot.
      - References at a twenty-fourth, which centres the two ranges
        together
      - iq -15.8 to +8.9 % over the corners, iq_mc -19.7 to +24.9 %
-       (ff_cold, range L, sample 15), kept
+       (ff_cold, range L, sample 15)
+   * - 2026-12-23
+     - After the inner-loop changes (``Inner loops at 200 pF``), which
+       add devices and so redraw every later device's mismatch
+     - iq_mc -23.0 to +33.7 % (ff_cold, range L, sample 10), missed.
+       Range L spreads with a sigma of 7 to 8 %
+   * - 2026-12-23
+     - Class-AB pair and its references three times as wide, to shrink
+       their share of the mismatch
+     - +30.2 %, and the differential margin at ff_hot_low and 200 pF
+       fell to 46.1 degrees. Reverted
+   * - 2026-12-23
+     - References at twice the current, with the ratio halved so that
+       Mpr and Mnr double in area
+     - The reference leg of Mp ran out of headroom at ss_cold in
+       range H (Iq -100 %). Reverted
+   * - 2026-12-23
+     - References at a 23rd
+     - iq -18.8 to +5.4 %, iq_mc -25.9 to +29.4 % (ff_cold, range L,
+       sample 10), kept. The margin at the top is 0.6 %, so the row is
+       met but close
 
 Limit cycle in range L
 ----------------------

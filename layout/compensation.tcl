@@ -105,7 +105,7 @@ proc lednam_compensation::transistor {type w nf x y} {
 
 proc draw_lednam_compensation {} {
     # MIM units of 250 um2 per capacitor and side
-    set units {C1 6 C2 10 C3 3 C1x 8 C2x 10 C3x 6}
+    set units {C1 12 C2 16 C3 6 C1x 8 C2x 10 C3x 6}
     set columns 5
 
     return [lednam_compensation::draw $units $columns]
@@ -147,6 +147,11 @@ proc lednam_compensation::draw {units columns} {
         3 {{pfet 10 10 mode_h o nx} {nfet 10 4 mode_l o nx} {pfet 4 1 mode_l rep nx}}
     }
 
+    # top-plate net of each Miller capacitor
+    # C3 returns to c3 while the range 3 switches stay on o3. There the band
+    # wire is left off the o spine, and the switches get their own pin.
+    set miller {1 o1 2 o2 3 c3}
+
     # vertical plan, bottom up: rail, outp strip, ranges 3 to 1, channel, rail
     set rail 3.0
     set strip {4.5 10.5}
@@ -183,6 +188,7 @@ proc lednam_compensation::draw {units columns} {
 
         foreach {range top rows} $plan {
             set spine_y [dict create o {} nx {}]
+            set switch_pin [expr {[dict get $miller $range] ne "o$range"}]
 
             # capacitor bands, C on top of Cx
             set slot 0
@@ -219,10 +225,12 @@ proc lednam_compensation::draw {units columns} {
                 set spine [dict get $right_spine $net]
                 set start [expr {$net eq "o" ? 0.0 : $spine - 0.5}]
                 rect metal4 $start [expr {$boundary - 0.6}] $last [expr {$boundary + 0.6}]
-                via via3 [expr {$spine - 0.5}] [expr {$boundary - 0.6}] [expr {$spine + 0.5}] [expr {$boundary + 0.6}]
-                dict lappend spine_y $net $boundary
+                if {!($net eq "o" && $switch_pin)} {
+                    via via3 [expr {$spine - 0.5}] [expr {$boundary - 0.6}] [expr {$spine + 0.5}] [expr {$boundary + 0.6}]
+                    dict lappend spine_y $net $boundary
+                }
                 if {$net eq "o"} {
-                    set name o$range$side
+                    set name [dict get $miller $range]$side
                     rect metal4 0 [expr {$boundary - 1.0}] 2.5 [expr {$boundary + 1.0}]
                     via via3 0 [expr {$boundary - 1.0}] 2.5 [expr {$boundary + 1.0}]
                     dict set pins $name [pin $name metal3 0 [expr {$boundary - 1.0}] 2.5 [expr {$boundary + 1.0}]]
@@ -257,6 +265,14 @@ proc lednam_compensation::draw {units columns} {
                         dict lappend spine_y $net $ys
                     }
                     via via2 [expr {$spine - 0.5}] [expr {$ys - $strap / 2}] [expr {$spine + 0.5}] [expr {$ys + $strap / 2}]
+                }
+
+                # switch-side pin off the nfet's o strap
+                if {$switch_pin && $type eq "nfet" && $lower_net eq "o"} {
+                    rect metal2 2.5 [expr {$lower - $strap / 2}] $first [expr {$lower + $strap / 2}]
+                    via via2 0 [expr {$lower - 1.0}] 2.5 [expr {$lower + 1.0}]
+                    set name o$range$side
+                    dict set pins $name [pin $name metal3 0 [expr {$lower - 1.0}] 2.5 [expr {$lower + 1.0}]]
                 }
 
                 # body to its supply spine
