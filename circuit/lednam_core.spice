@@ -21,19 +21,4 @@ Xbias ibias mode pbias nbias pcas ncas rep1 rep2 rep3 mode_h mode_l vdd vddo vss
 * Miller and range L capacitors with their switches
 Xcomp o1p o2p c3p o3p fbp o1n o2n c3n o3n fbn mode_h mode_l rep1 rep2 rep3 vdd vss lednam_compensation
 
-* estimated wire loads, until the layout is extracted
-Cw_sump sum_p vss 30f
-Cw_sumn sum_n vss 30f
-Cw_o1p o1p vss 20f
-Cw_o1n o1n vss 20f
-Cw_o2p o2p vss 40f
-Cw_o2n o2n vss 40f
-Cw_o3p o3p vss 40f
-Cw_o3n o3n vss 40f
-Cw_c3p c3p vss 40f
-Cw_c3n c3n vss 40f
-Cw_gnp gnp vss 40f
-Cw_gnn gnn vss 40f
-Cw_outp outp vss 150f
-Cw_outn outn vss 150f
 .ends lednam_core

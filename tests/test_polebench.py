@@ -233,9 +233,10 @@ def test_levels_missing_node(tmp_path):
 # the command
 
 def test_wire_loads_of_the_core():
-    text = (ROOT / "circuit" / "lednam_core.spice").read_text()
-    loads = polebench.core_wire_loads(text)
-    assert loads and all(line.split()[0][0] in "cC" and " vss" not in line.lower() for line in loads)
+    text = ".subckt lednam_core a vss\nXa a vss lednam_input_stage\nCw_a a vss 30f\n.ends\n"
+    assert polebench.core_wire_loads(text) == ["Cw_a a 0 30f"]
+    # the drawn core carries its wiring in the extraction, not in the schematic
+    assert polebench.core_wire_loads((ROOT / "circuit" / "lednam_core.spice").read_text()) == []
     with pytest.raises(DataError, match="lednam_core"):
         polebench.core_wire_loads(".subckt other a b\n.ends\n")
 
