@@ -4,7 +4,7 @@
 * Miller capacitors, bottom plate on the output, in units of 250 um2
 * C3 returns to the cascode source of stage 3 (c3), not to the Mp gate,
 * so the inner loop sees C3 over the gate capacitance and the output pole
-* moves up. C1 12, C2 16 and C3 6 units are set by the margins at 200 pF.
+* moves up. C1 12, C2 18 and C3 6 units are set by the margins at 200 pF.
 XC1p_1 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_2 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC1p_3 o1p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -33,6 +33,8 @@ XC2p_13 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_14 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_15 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2p_16 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_17 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2p_18 o2p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3p_1 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3p_2 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3p_3 c3p outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -67,6 +69,8 @@ XC2n_13 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_14 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_15 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC2n_16 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_17 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XC2n_18 o2n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3n_1 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3n_2 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XC3n_3 c3n outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -164,7 +164,8 @@ every corner and its record analysed up to the 40th harmonic.
        and the Mn gate (gn), both driven from stage 3, with Iq set by
        translinear references at a ratio of 23. o2 now moves by about
        6 mV on the full tone. The clamps are gone. THD over harmonics 2 to
-       40 is -90.4 dBc at ss_hot (schematic).
+       40 was -90.4 dBc at ss_hot (schematic) before the compensation was
+       slowed for V1 below.
      - thd_h at every corner, and the own row output_floor_mc (floor
        bench, schematic, 16 samples at five corners, at least 0.3 mA in
        both output devices)

@@ -115,7 +115,9 @@ above vss while sourcing 10 mA there, which leaves Mabn its drain-source
 voltage. On the schematic (``signoff sim``, thd_h), THD over harmonics 2 to
 40 is -95.6 dBc at tt, -94.6 dBc at ss_cold and -90.4 dBc at ss_hot. The
 spectrum at ss_hot falls with order (3rd -93, 9th -104, 15th -121 dBc).
-Neither output device falls below 0.49 mA over the tone at ss_hot.
+Neither output device falls below 0.49 mA over the tone at ss_hot. These
+figures are from the compensation of that time. The changes for the inner
+loops (``Inner loops at 200 pF``) lowered fT and THD again.
 
 .. list-table::
    :header-rows: 1
@@ -382,4 +384,13 @@ ss_hot.
        beside the cascode one
      - range L common mode 56.8 degrees or more. Every corner and load:
        differential 55.8 and common mode 50.0 degrees worst (ff_hot_low,
-       range H, 200 pF), THD -73.2 dBc at ss_hot, kept
+       range H, 200 pF), THD -73.2 dBc at ss_hot
+   * - 2026-12-23
+     - First run on the extracted core, no change
+     - differential 49.3 degrees at ff_hot_low, range H, 200 pF, so
+       pm_diff was missed. THD -71.4 dBc at ss_hot
+   * - 2026-12-23
+     - C2 18 units. A lower f2 leaves more room between the global loop
+       and the C2 loop in differential mode
+     - schematic: differential 67.6, common mode 51.1 degrees at
+       ff_hot_low and 200 pF, THD -72.4 dBc at ss_hot, kept

@@ -105,7 +105,7 @@ proc lednam_compensation::transistor {type w nf x y} {
 
 proc draw_lednam_compensation {} {
     # MIM units of 250 um2 per capacitor and side
-    set units {C1 12 C2 16 C3 6 C1x 8 C2x 10 C3x 6}
+    set units {C1 12 C2 18 C3 6 C1x 8 C2x 10 C3x 6}
     set columns 5
 
     return [lednam_compensation::draw $units $columns]

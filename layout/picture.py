@@ -5,8 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
+
+# markers that Magic adds to the top cell, not drawn shapes
+HIDDEN = {(81, 14), (235, 4)}
 
 
 def layer_properties():
@@ -29,6 +31,9 @@ def draw(gds, cell, png, width):
         raise ValueError(f"{gds} has no cell {cell}")
     view.select_cell(top.cell_index(), index)
     view.load_layer_props(str(layer_properties()))
+    for node in view.each_layer():
+        if (node.source_layer, node.source_datatype) in HIDDEN:
+            node.visible = False
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
