@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 optran 0 0 0 100n 100u 0
 save v(outp) v(outn) v(vdd)
-tran 5n 60u 0 5n
+tran 20n 60u 0 20n
 wrdata psrr.txt v(outp) v(outn) v(vdd)
 .endc
 .end
