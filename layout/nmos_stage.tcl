@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] output_stage.tcl]
 
 namespace eval lednam_nmos_stage {
-    namespace path ::lednam_output_stage
+    namespace path {::lednam_output_stage ::lednam_bias}
 }
 
 proc draw_lednam_nmos_stage {} {

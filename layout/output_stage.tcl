@@ -1,9 +1,10 @@
 # Lednam class-AB output stage layout
 
-namespace eval lednam_output_stage {}
+# internal units and device placement shared with the bias block
+source [file join [file dirname [file normalize [info script]]] bias.tcl]
 
-proc lednam_output_stage::internal {x} {
-    return [expr {round($x * 200.0)}]
+namespace eval lednam_output_stage {
+    namespace path ::lednam_bias
 }
 
 proc lednam_output_stage::rect {layer x1 y1 x2 y2} {
@@ -28,20 +29,6 @@ proc lednam_output_stage::via2 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# The kit generators draw at the origin of the edit cell, so each device is
-# drawn in a scratch cell and flattened where it belongs.
-proc lednam_output_stage::place {draw parameters x y} {
-    set cell [cellname list self]
-    set scratch ${cell}_device
-    cellname create $scratch
-    load $scratch
-    $draw $parameters
-    load $cell
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    flatten -doinplace [getcell $scratch child 0 0]
-    cellname delete $scratch
 }
 
 # MOS with its first source/drain column at x and its diffusion from ydiff
