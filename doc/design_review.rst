@@ -183,7 +183,8 @@ every corner and its record analysed up to the 40th harmonic.
      - minor
      - The THD benches drive 0.505 V a side, which gives 2.00 Vpp at the
        output.
-     - thd_h and thd_l print vout_vpp (2.000 at tt)
+     - thd_h and thd_l print vout_vpp (1.995 to 2.002 Vpp over the
+       corners on the extraction)
    * - T5
      - psrr_1m read above 200 dB without mismatch.
      - minor

@@ -9,22 +9,27 @@ as 100 ohm differential with 100 pF from each output to ground, at a gain of
 3.6 V over -40 to 85 C, and the output common mode sits at half the supply.
 
 The amplifier has four stages per side with double nested Miller
-compensation: three MIM capacitors per side run from the output back to the
-outputs of stages 1 to 3.
+compensation. Stage 3 drives the gate of the output PMOS (Mp) through a
+cascode, and the gate of the output NMOS (Mn) through a floating class-AB
+pair, whose translinear references set the quiescent current at 23 times
+their 50 uA. C1 and C2 run from the output back to the outputs of stages 1
+and 2. C3 returns to the source of the stage-3 cascode (c3), which moves the
+output pole up, as in Pernici, Nicollini and Castello, section IV.
 
 ```
-  inp  --Rin 10k--+                +--------------+
-                  +-- sum_p ------>|              |--o1p--> PMOS stage --o2p--+--> NMOS stage --o3p--> Mp --+--> outp
-  outp --Rf 10k---+                | input stage  |                         +-------------------------> Mn --+
-                                   | folded       |
-  inn  --Rin 10k--+                | cascode,     |
-                  +-- sum_n ------>| PMOS pair    |--o1n--> the same chain for the n side ---------------------> outn
-  outn --Rf 10k---+                +--------------+
+  inp  --Rin 10k--+               +-------------+
+                  +-- sum_p ----->|             |--o1p--> PMOS stage --o2p--> NMOS stage --c3p--cascode--o3p--> Mp --+--> outp
+  fbp  --Rf 10k---+               | input stage |                                                  |                 |
+                                  | folded      |                                       class-AB pair, references    |
+  inn  --Rin 10k--+               | cascode,    |                                                  +--gnp--> Mn -----+
+                  +-- sum_n ----->| PMOS pair   |--o1n--> the same chain for the n side ----------------------------------> outn
+  fbn  --Rf 10k---+               +-------------+
                                         ^ cm_ctrl
                                         |
-                                      CMFB <-- res_high_po sense of outp and outn, vdd/2 reference
+                                      CMFB <-- res_high_po sense of fbp and fbn, vdd/2 reference
 
-  C1, C2 and C3 run from outp back to o1p, o2p and o3p (and likewise on the n side).
+  C1, C2 and C3 run from fbp back to o1p, o2p and c3p (and likewise on the n side).
+  The wrapper lednam joins outp to fbp and outn to fbn; the drawn core keeps them apart.
   Bias: ibias (10 uA) into mirrors, a range switch from mode, replica levels rep1 to rep3.
 ```
 
@@ -36,16 +41,21 @@ make check
 ```
 
 The first command installs the measurement package and pytest. `make check`
-runs the unit tests and then `signoff run signoff/lednam.toml`, the whole
-sign-off at every corner with the mismatch samples, after printing the open
-items of `signoff/pending`. `make` runs the main benches once at the typical
-corner without mismatch (`signoff sim ... --corner tt --samples 0`) and
-prints their table. `make crossings` runs the shortest benches at crossings
-of the specification's ranges and records them in `doc/crossings.md`, and
-`make plots` redraws the plots below from the runs of `make`.
+runs the unit tests, draws the core (`make layout`, a Magic script into
+`build/layout`), prints the open items of `signoff/pending`, and then runs
+`signoff run signoff/lednam_core.toml` (DRC, LVS and extraction of the drawn
+core, with THD on its extraction) and `signoff run signoff/lednam.toml`, the
+whole sign-off at every corner with the mismatch samples. `make` runs the
+main benches once at the typical corner without mismatch (`signoff sim ...
+--corner tt --samples 0`) and prints their table; it fails while a row of
+that table is missed, as pole_ratio is. `make crossings` runs the shortest
+benches at crossings of the specification's ranges and records them in
+`doc/crossings.md`, `make plots` redraws the plots below from the runs of
+`make`, and `make picture` draws the layout picture from the built GDS.
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice and the sky130A kit under `PDK_ROOT`. signoff runs the
+together with ngspice, Magic and the sky130A kit under `PDK_ROOT`, and the
+klayout module of `PYTHON_EXE` for the layout picture. signoff runs the
 benches, holds every figure to the specification's rows, and ends with one
 verdict line. Only SIGNOFF PASS is signed off. While rows or parts stand in
 `signoff/pending`, the best verdict is SIGNOFF OPEN.
@@ -62,83 +72,120 @@ verdict line. Only SIGNOFF PASS is signed off. While rows or parts stand in
 | vddo | supply | equal to vdd | sources and n-well of the output PMOS |
 | vss | ground | 0 V | NMOS sources and substrate |
 
+The drawn core, lednam_core, has two more pins, fbp and fbn, the Miller,
+feedback and sense side of each output. The integrator joins fbp to outp and
+fbn to outn at the macro's edge, as the schematic wrapper lednam does.
+
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, run by
-`signoff run signoff/lednam.toml` over the corners tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot_low
-(ff, 3.0 V, 85 C, low passives). The mismatch rows take 16 fixed-seed
-samples a corner, psrr_h_mc and iq_mc at the first four corners and
-idle_common_mode_mc at all five. No layout has been drawn, so no figure is
-extracted yet. The verdict of that run is SIGNOFF OPEN.
+The figures below are from one `signoff run` of each configuration, as
+`.ci/run` runs them on a clean clone (2026-12-23). Every plain deck
+simulates the drawn core, extracted with its capacitance (`parasitics =
+"c"`), over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
+(3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot_low (ff, 3.0 V, 85 C, low
+passives). The benches that read output-device currents (iq, floor) and the
+pole bench run on the schematic, because an extraction renumbers its
+devices, and the specification sets the Iq row on the schematic. The
+mismatch rows take 16 fixed-seed samples a corner, at the four locked
+corners or, for the project's own rows, at all five.
+`signoff run signoff/lednam_core.toml` ends SIGNOFF PASS and
+`signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio and
+model_agree open.
 
-| Row | Limit | At tt | Worst over the corners | Where | Status |
-|---|---|---|---|---|---|
-| thd_h: THD, range H, 100 kHz, 2.0 Vpp, line load | at most -60 dBc | -69.2 dBc | -63.5 dBc | ss_hot | met |
-| thd_l: THD, range L, 10 kHz, 2.0 Vpp, 600 ohm | at most -70 dBc | -82.5 dBc | -78.8 dBc | ss_hot | met |
-| pm_diff: differential phase margin, 0 to 200 pF | at least 50 deg | 60.6 deg (range H) | 59.0 deg | ff_hot_low, range H, 200 pF | met |
-| pm_cm: common-mode phase margin, 0 to 200 pF | at least 45 deg | 59.3 deg (range H) | 52.9 deg | ff_hot_low, range H, 200 pF | met |
-| psrr_h_mc: PSRR, range H, 100 kHz, 16 samples a corner | at least 55 dB | 65.2 dB | 64.1 dB | ff_cold, sample 1 | met |
-| iq: output-stage Iq against nominal | within 30 % | +3.0 % (H), +4.2 % (L) | +5.5 % | ss_hot, range L | met |
-| iq_mc: the same, 16 samples a corner | within 30 % | | +20.0 % | ff_cold, range L, sample 12 | met |
-| power_h: quiescent power, range H, 3.3 V | at most 20 mW | 12.4 mW | | tt only | met |
-| power_l: quiescent power, range L, 3.3 V | at most 6 mW | 3.38 mW | | tt only | met |
-| mode_settle: settling after a mode toggle, both ways | at most 20 us | 1.7 us | 2.2 us | ss_hot | met |
-| startup: settling after power-up, three cases | at most 50 us | 32.5 us | 39.7 us | ss_hot, range L | met |
-| main_tt and main: gain against 0 dB, range H, 100 kHz | within 0.3 dB | +0.002 dB | +0.004 dB | ss_hot | met |
-| idle_common_mode_mc (own row): output common mode at idle, 16 samples a corner | within 50 mV of vdd/2 | | -38.9 mV | ss_cold, range H, sample 9 | met |
-| pole_ratio: least spacing of the exact poles, 100 pF | at least 2 | 1 | 1 | every corner, both ranges | open |
-| model_agree: model THD against the transistors | within 4 dB | | | | not built |
-| thd_h_stretch (stretch) | at most -70 dBc | -69.2 dBc | -63.5 dBc | ss_hot | missed, met at ff_cold |
-| psrr_1m (stretch), without mismatch | at least 40 dB | above 200 dB | | | met, see below |
+| Row | Limit | At tt | Worst over the corners | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| thd_h: THD over harmonics 2 to 40, range H, 100 kHz, 2.0 Vpp, line load | at most -60 dBc | -76.9 dBc | -70.7 dBc | ss_hot | extracted | met |
+| thd_l: the same, range L, 10 kHz, 600 ohm | at most -70 dBc | -89.3 dBc | -84.6 dBc | ss_hot | extracted | met |
+| pm_diff: differential margin, 0 to 200 pF | at least 50 deg | 83.6 deg | 57.7 deg | ff_hot_low, range H, 200 pF | extracted | met |
+| pm_cm: common-mode margin, 0 to 200 pF | at least 45 deg | 59.5 deg | 54.9 deg | ff_hot_low, range L, 200 pF | extracted | met |
+| psrr_h_mc: PSRR, range H, 100 kHz, 16 samples a corner | at least 55 dB | 60.6 dB | 58.6 dB | ss_cold, sample 2 | extracted | met |
+| iq: output-stage Iq against nominal | within 30 % | -9.2 % (H), -2.3 % (L) | -18.8 % | ss_cold, range H | schematic | met |
+| iq_mc: the same, 16 samples a corner | within 30 % | -16.2 to +16.9 % | +29.4 % | ff_cold, range L, sample 10 | schematic | met |
+| power_h: quiescent power, range H, 3.3 V | at most 20 mW | 12.16 mW | | tt only | extracted | met |
+| power_l: quiescent power, range L, 3.3 V | at most 6 mW | 3.45 mW | | tt only | extracted | met |
+| mode_settle: settling after a mode toggle, both ways | at most 20 us | 2.6 us | 3.4 us | ss_hot | extracted | met |
+| startup: settling after power-up, three cases | at most 50 us | 34.8 us | 42.6 us | ss_hot, range L | extracted | met |
+| main_tt and main: gain against 0 dB, range H, 100 kHz | within 0.3 dB | -0.007 dB | -0.010 dB | ss_hot | extracted | met |
+| idle_common_mode_mc (own row): output common mode at idle | within 50 mV of vdd/2 | -26.3 to +25.1 mV | -34.6 mV | ss_cold, range H, sample 15 | schematic | met |
+| output_floor_mc (own row): least Mp and Mn current over the thd_h tone | at least 0.3 mA | 0.437 mA | 0.321 mA | ss_cold, sample 5 | schematic | met |
+| pole_ratio: least spacing of the fitted poles, 100 pF | at least 2 | 1 | 1 | every corner, both ranges | schematic | open |
+| model_agree: model THD against the transistors | within 4 dB | | | | | not built |
+| thd_h_stretch (stretch) | at most -70 dBc | -76.9 dBc | -70.7 dBc | ss_hot | extracted | met |
+| psrr_1m (stretch): PSRR at 1 MHz, 16 samples a corner | at least 40 dB | 45.6 dB | 43.1 dB | ss_hot, sample 13 | extracted | met |
 
-The PSRR rows without mismatch read above 200 dB because the two sides are
-then exactly equal, so the differential output carries no ripple at all.
-The figure that matters is psrr_h_mc. The 1 MHz stretch row has no mismatch
-run, so it says nothing yet. Iq is each output stage's Mn drain current
-against its nominal (1.5 mA in range H, 0.375 mA in range L), and the worse
-side is reported.
+Without mismatch the PSRR reads 94 to 97 dB on the extraction, which the
+small asymmetry of the drawn sides sets. The figure that matters is
+psrr_h_mc. The phase margins are read with every loop opened at the output
+drains (the global loop, the common-mode loop and the three Miller loops of
+each side), as how far the return ratio lies from -1 at each unity
+crossing, and a current kick in each mode after the AC runs decides that
+the loop settles at all. Iq is each output stage's Mn drain current against
+its nominal (1.5 mA in range H, 0.375 mA in range L), and the worse side is
+reported. iq_mc is met with 0.6 % to spare at its worst sample, so any
+change that moves Iq must rerun it.
 
-One row is open. pole_ratio judges the exact poles of the loaded half
-circuit, and p2 and p3 form a complex pair (damping 0.84 at tt in range H),
-so the least ratio is 1. Every size set found that spaces them gives up
-thd_h, as the design notes show. The phase margins, which judge the same
-loops directly, are met everywhere.
+pole_ratio is open. The pole bench solves a half circuit fitted from block
+simulations, and p2 and p3 form a complex pair (3.7 MHz, damping 0.41, tt,
+range H), so the least ratio is 1. The bench holds o1, o2, o3 and the
+outputs, and folds the cascode source c3 and the Mn gate gn into its fit,
+so its figure is close but not exact. The phase margins, which judge the
+same loops directly, are met everywhere.
 
-Every bench checks that the output common mode is within 50 mV of vdd/2
-before it measures, and stops otherwise. The iq bench is the exception. It
-reports the currents wherever the outputs are, since a latched output is
-itself an Iq failure (about -100 %), and its common-mode reading is held to
-the same 50 mV by the project's own row idle_common_mode_mc.
+The range H spectrum (tt, extracted) is led by the 3rd harmonic at
+-80 dBc, falls to -91 dBc at the 11th and keeps a tail near -101 to
+-105 dBc between the 17th and 25th. Harmonics 11 to 40 sum to -88.7 dBc,
+which adds 0.3 dB to the THD.
 
 ![Loop gain](doc/img/loop_gain.png)
 
 ![Harmonics](doc/img/harmonics.png)
 
-The plots come from `make plots` (schematic, tt, `signoff sim`).
+The plots come from `make plots` (extracted core, tt, `signoff sim`).
+
+## Layout
+
+The core is drawn by `layout/lednam_core.tcl` from one Magic procedure a
+block, each placing the kit's device generators and wiring them with
+straight metal runs. It measures 749.2 um by 706.0 um (0.529 mm2), passes
+Magic's and KLayout's DRC with no error and matches the schematic in LVS.
+The input pair is a common-centroid row (dummy, A, B, B, A, dummy) in its
+own n-well on the tail, the fold sinks, CMFB pair and loads, Rin and Rf and
+the mirrors are interleaved units, and the Miller capacitors of the two
+sides are mirrored about the vertical axis. The output devices, vddo, vss
+and the outputs are wired at 1 um of width per mA of their 12 mA peak. The
+planted layout fault (one input-pair unit's drain on the other side's fold
+node) fails LVS. About 30 % of the area is blocks, so the floorplan can
+still be compacted.
+
+![Layout](doc/img/layout.png)
+
+The picture is drawn by `make picture` (`layout/picture.py`, the klayout
+module of `PYTHON_EXE`) from the GDS that `make layout` builds.
 
 ## Bench run times
 
-One run of each bench at ss_cold, on one core, timed around
-`signoff sim signoff/lednam.toml BENCH --corner ss_cold --samples 0 -j 1`
-and divided by the bench's number of runs. They include signoff's own
-start-up of about a second a run.
+One call of each bench at ss_cold on the extracted core, on one core, timed
+around `signoff sim signoff/lednam.toml BENCH --corner ss_cold --samples 0
+-j 1` (psrr_1m with `--samples 2`) and divided by the bench's number of
+runs. They include signoff's own start-up and its extraction of the core,
+spread over the runs of the call.
 
 | Bench | What it runs | Runs at ss_cold | Time a run |
 |---|---|---|---|
-| thd_h | 60 us transient, 100 kHz tone, range H | 1 | 8.9 s |
-| thd_l | transient, 10 kHz tone, range L | 1 | 12.7 s |
-| loop | .ac with Tian probes, differential and common mode | 8 | 4.6 s |
-| psrr | transient, 100 mV ripple at 100 kHz on both supplies | 1 | 10.4 s |
-| psrr_1m | the same at 1 MHz | 1 | 29.6 s |
-| iq | idle transient | 2 | 2.9 s |
-| power | idle transient at tt only | 2 | 2.5 s |
-| toggle | mode pin toggled both ways | 1 | 6.1 s |
-| startup | supply ramp, outputs held at vddo, ibias late | 2 | 8.0 s |
-| poles | closed-loop transient, then .ac of the held stages | 2 | 8.1 s |
+| thd_h | 60 us transient, 100 kHz tone, range H | 1 | 56 s |
+| thd_l | 400 us transient, 10 kHz tone, range L | 1 | 85 s |
+| loop | .ac with Tian probes, then a kick in each mode | 8 | 57 s |
+| psrr | 60 us transient, 100 mV ripple at 100 kHz on both supplies | 1 | 26 s |
+| psrr_1m | the same at 1 MHz, 34 us | 2 (samples) | 49 s |
+| iq | idle transient, schematic core | 2 | 2 s |
+| power | idle transient at tt only | 2 | 15 s |
+| toggle | mode pin toggled both ways | 1 | 37 s |
+| startup | supply ramp, outputs held at vddo, ibias late | 2 | 51 s |
+| poles | closed-loop transient, then .ac of the held stages | 2 | 19 s |
+| floor | the thd_h tone on the schematic core | 1 | 8 s |
 
-A whole `signoff run` took about 4 minutes on 7 cores, with the planted
-fault.
+The whole of `.ci/run` on a clean clone took 1214 s (about 20 minutes) on
+8 cores, with both planted faults.
 
 ## Design notes
 
@@ -147,12 +194,16 @@ fault.
 - `doc/crossings.md`: the crossings run (generated by `make crossings`).
 - `signoff/pending`: every row not met and every part not built yet.
 
+The benches and sign-off need no package beyond those that `pyproject.toml`
+names. `make plots` also needs matplotlib (`pip install -e '.[plots]'`).
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one hand-written SPICE subcircuit a block, and the top cell `lednam` |
+| circuit/ | one hand-written SPICE subcircuit a block, the core `lednam_core` and the wrapper `lednam` |
+| layout/ | one Magic procedure a block, the core's assembly script and the picture script |
 | benches/ | ngspice testbenches and their shared fixture |
 | lednam/ | measurement code: FFT THD and gain, settling, phase margin, pole spacing, Iq |
-| tests/ | pytest tests, their inputs in tests/cases/, and the planted fault in tests/faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
