@@ -142,23 +142,6 @@ proc lednam_output_stage::rail {y1 y2 width} {
     rect via1 0.6 [expr {$y1 + 0.6}] [expr {$width - 0.6}] [expr {$y2 - 0.6}]
 }
 
-# label the ports in subcircuit order and return them rounded to 1 nm
-proc lednam_output_stage::ports {pins order} {
-    set result [dict create]
-    foreach net $order {
-        lassign [dict get $pins $net] layer x1 y1 x2 y2
-        box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-        label $net FreeSans 0.5 0 0 0 c $layer
-        port make
-        set corners {}
-        foreach value [list $x1 $y1 $x2 $y2] {
-            lappend corners [expr {round($value * 1000) / 1000.0}]
-        }
-        dict set result $net [list $layer {*}$corners]
-    }
-    return $result
-}
-
 # start the cell afresh and make it the edit cell
 proc lednam_output_stage::open_cell {name} {
     if {[cellname list exists $name] ne "0"} {
