@@ -393,4 +393,6 @@ ss_hot.
      - C2 18 units. A lower f2 leaves more room between the global loop
        and the C2 loop in differential mode
      - schematic: differential 67.6, common mode 51.1 degrees at
-       ff_hot_low and 200 pF, THD -72.4 dBc at ss_hot, kept
+       ff_hot_low and 200 pF, THD -72.4 dBc at ss_hot. Extracted, in the
+       whole ``signoff run``: differential 57.7 and common mode 54.9
+       degrees worst (ff_hot_low, 200 pF), THD -70.7 dBc at ss_hot, kept
