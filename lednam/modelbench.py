@@ -477,7 +477,7 @@ def loop_deck(setup, folder, cload, range_h):
     if f"cload={cload:g}" not in text:
         raise DataError("benches/loop.sp is not in the form that the model bench rewrites")
     return "\n".join(["Lednam model bench: loop", *model_includes(setup, folder, fixture=False),
-                      *bench_body(text, "lednam_model", core="lednam_model_core"), ""])
+                      *bench_body(text, "lednam_model", core="lednam_model_global"), ""])
 
 
 def model_margin(setup, folder, cload=100e-12, range_h=True):
