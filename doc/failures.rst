@@ -396,3 +396,35 @@ ss_hot.
        ff_hot_low and 200 pF, THD -72.4 dBc at ss_hot. Extracted, in the
        whole ``signoff run``: differential 57.7 and common mode 54.9
        degrees worst (ff_hot_low, 200 pF), THD -70.7 dBc at ss_hot, kept
+
+Model two times too fast at its input
+-------------------------------------
+
+The first fit of the model read 8 dB more loop gain than the transistors
+between 100 kHz and 3 MHz, and 7 dB less THD at tt (-83.9 against
+-76.9 dBc). The stage 1 sweep moves sum_p up and sum_n down by the same
+step, so the differential input is twice the step, but the curve was fitted
+against the step. The model's gm1 was twice the block's. Fitted against the
+differential input, gm1, gm2 and gm3 agree with the pole bench's figures
+within 1 % and the model's THD at tt is -78.0 dBc.
+
+Block sweeps too slow under the kit's settings
+----------------------------------------------
+
+signoff runs ngspice with the kit's hsa compatibility mode, and in that
+mode every point of a .dc sweep of the held circuit fell back to gmin
+stepping. One extraction took 9 minutes at tt, against 7 s for the same
+deck without the mode. The model bench now reads its curves from slow
+transient ramps, 1 ms a sweep, where the charging currents are a
+thousandth of the currents read. An extraction takes about 45 s.
+
+Model margin that did not see a Miller fault
+--------------------------------------------
+
+The model's margin was first read as the loop bench reads the transistors,
+with every loop opened at the drains. With C1 at a tenth of its area that
+figure stayed at 74.7 degrees, because the crossings that it reads belong
+to the inner loops. The model bench now opens the outer differential loop
+alone, between the output and Rf, with the inner loops closed, which is
+the margin that C1 sets. It reads 62.4 to 64.9 degrees over the five
+corners and 1.8 degrees at tt with the planted fault.

@@ -61,6 +61,24 @@ module lednam_amp(sum_p, sum_n, dp, dn, fbp, fbn, vdd, vss);
         end
     endfunction
 
+    // clamp currents that hold a node inside lo to hi
+    analog function real rails;
+        input v, lo, hi, g, w;
+        real v, lo, hi, g, w;
+        begin
+            rails = g * (ramp(v - hi, w) - ramp(lo - v, w));
+        end
+    endfunction
+
+    // an output device, from its fitted log current
+    analog function real device;
+        input ln0, slope, d2, dv, least;
+        real ln0, slope, d2, dv, least;
+        begin
+            device = ramp(exp(ln0 + slope * dv + d2 * dv * dv) - least, 0.01 * least);
+        end
+    endfunction
+
     // stage 1: current into o1 against vd = sum_p - sum_n
     parameter real t1_lo = 0, t1_hi = 1,
         t1_0 = 0, t1_1 = 0, t1_2 = 0, t1_3 = 0, t1_4 = 0, t1_5 = 0, t1_6 = 0, t1_7 = 0,
@@ -125,26 +143,11 @@ module lednam_amp(sum_p, sum_n, dp, dn, fbp, fbn, vdd, vss);
     real i1p, i1n, i2p, i2n, i3p, i3n, hp, hn, h_q, qp, qn;
     real ipp, ipn, inp, inn;
 
-    analog function real rails;
-        input v, lo, hi, g, w;
-        real v, lo, hi, g, w;
-        begin
-            rails = g * (ramp(v - hi, w) - ramp(lo - v, w));
-        end
-    endfunction
-
-    analog function real device;
-        input ln0, slope, d2, dv, least;
-        real ln0, slope, d2, dv, least;
-        begin
-            device = ramp(exp(ln0 + slope * dv + d2 * dv * dv) - least, 0.01 * least);
-        end
-    endfunction
-
     analog begin
         vdd_v = V(vdd, vss);
         vd = V(sum_p, sum_n);
         vcm = (V(fbp, vss) + V(fbn, vss)) / 2;
+        // the pair's node x sits at s / 2, inside the rails
         sp = 2 * V(xp, vss);
         sn = 2 * V(xn, vss);
 

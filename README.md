@@ -36,20 +36,28 @@ output pole up, as in Pernici, Nicollini and Castello, section IV.
 ## Getting started
 
 ```
-python3 -m pip install -e '.[test]'
+make
 make check
 ```
 
-The first command installs the measurement package and pytest. `make check`
-runs the unit tests, draws the core (`make layout`, a Magic script into
-`build/layout`), prints the open items of `signoff/pending`, and then runs
+`make` installs the measurement package with numpy and matplotlib
+(`pip install -e '.[plots]'`), draws the core (`make layout`, a Magic script
+into `build/layout`) and runs the main benches once at the typical corner
+without mismatch (`signoff sim ... --corner tt --samples 0`). It prints their
+table and fails when a row of it is missed. The poles bench then runs in a
+call of its own, whose table is printed as well, and its status does not
+fail `make`, because pole_ratio stands in `signoff/pending`. `make check`
+also installs pytest (the `test` extra), runs the unit tests, prints the
+open items of `signoff/pending`, and then runs
 `signoff run signoff/lednam_core.toml` (DRC, LVS and extraction of the drawn
 core, with THD on its extraction) and `signoff run signoff/lednam.toml`, the
-whole sign-off at every corner with the mismatch samples. `make` runs the
-main benches once at the typical corner without mismatch (`signoff sim ...
---corner tt --samples 0`) and prints their table; it fails while a row of
-that table is missed, as pole_ratio is. `make crossings` runs the shortest
-benches at crossings of the specification's ranges and records them in
+whole sign-off at every corner with the mismatch samples, which judges
+pole_ratio.
+
+`make mismatch` runs 200 fixed-seed mismatch samples of the psrr and iq
+benches at tt and writes the records in `doc/records/mismatch.md`, beside
+their CSV files, with histograms in `doc/img`. `make crossings` runs the
+shortest benches at crossings of the specification's ranges and records them in
 `doc/crossings.md`, `make plots` redraws the plots below from the runs of
 `make`, and `make picture` draws the layout picture from the built GDS.
 
@@ -140,7 +148,84 @@ which adds 0.3 dB to the THD.
 
 ![Harmonics](doc/img/harmonics.png)
 
+With idle inputs, the mode toggle settles in 2.6 us from range H to L and
+in 1.4 us back. At start-up every case ends on the same 4.2 us tail of the
+output common mode, which matches the filter of the CMFB's vdd/2 reference
+(about 95 kohm and 40 pF). That tail, not the event, sets the start-up
+figure, so all three cases settle at 34.5 us in range H and 34.8 us in
+range L.
+
+![Mode toggle](doc/img/toggle.png)
+
+![Start-up](doc/img/startup.png)
+
 The plots come from `make plots` (extracted core, tt, `signoff sim`).
+
+## Records
+
+`make records` runs two sweeps of `benches/records.toml` on the extracted
+core outside CI, one `signoff sim` a point without mismatch. thd_sweep is
+the thd_h and thd_l deck with the tone frequency, the amplitude a side and
+the range as parameters (0.505 V a side gives 2.0 Vpp at the output), and
+psrr_sweep is the psrr deck with the ripple frequency as one. Each run
+settles for at least 20 us and two periods, then analyses four periods (two
+at 10 kHz) at a step of 1/2000 of a period, at most 20 ns. At 100 kHz in
+range H and 10 kHz in range L this is exactly thd_h and thd_l, and the
+sweep repeats their figures. `python3 -m lednam.records` gathers the
+figures into `doc/records/thd_transistor.csv` and
+`doc/records/psrr_frequency.csv` and draws the plots below. A point whose
+run fails stays in its table as failed, and the target then fails. The 33
+runs take about 16 minutes on three cores.
+
+THD at a 2.0 Vpp tone:
+
+| Range | Tone | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| H | 10 kHz | -131.0 dBc | -124.1 dBc | -138.1 dBc |
+| H | 100 kHz | -76.9 dBc | -70.7 dBc | -83.0 dBc |
+| H | 1 MHz | -21.3 dBc | -22.9 dBc | -20.6 dBc |
+| L | 10 kHz | -89.3 dBc | -84.6 dBc | -94.5 dBc |
+| L | 100 kHz | -24.8 dBc | -23.1 dBc | -28.8 dBc |
+| L | 1 MHz | -35.4 dBc | -38.3 dBc | -29.4 dBc |
+
+A full-scale tone is slew-limited well above the specified tones. At tt
+the differential output slews at 3.8 V/us in range H and 0.5 V/us in range
+L, while 2.0 Vpp needs 6.3 V/us at 1 MHz and 0.63 V/us at 100 kHz. Range H
+therefore carries 2.0 Vpp up to about 600 kHz and range L up to about
+80 kHz. At 1 MHz range H delivers 1.33 Vpp and range L only 0.19 Vpp, which
+is why range L reads better at 1 MHz than at 100 kHz. Range L distorts at
+100 kHz even at small amplitude (-60 dBc at 0.4 Vpp), so its 2.0 Vpp is
+meant for the short-reach band around 10 kHz.
+
+The range H figure at 10 kHz is far below the others, but it is not a
+solver floor. With ngspice's tolerances tightened a hundredfold (reltol
+1e-5, vntol 10 nV) it moved by 0.01 dB, and every spectrum falls steadily
+with order up to the 40th harmonic.
+
+THD against amplitude at 100 kHz, tt:
+
+| Output | 0.4 Vpp | 0.8 Vpp | 1.2 Vpp | 1.6 Vpp | 2.0 Vpp | 2.4 Vpp |
+|---|---|---|---|---|---|---|
+| range H | -105.7 dBc | -95.2 dBc | -87.3 dBc | -81.4 dBc | -76.9 dBc | -73.6 dBc |
+| range L | -60.3 dBc | -46.8 dBc | -38.0 dBc | -30.9 dBc | -24.8 dBc | -21.3 dBc |
+
+PSRR without mismatch, range H, tt:
+
+| Ripple | 10 kHz | 100 kHz | 300 kHz | 1 MHz | 3 MHz |
+|---|---|---|---|---|---|
+| PSRR | 117.7 dB | 95.2 dB | 86.5 dB | 82.5 dB | 58.8 dB |
+
+Without mismatch only the small asymmetry of the drawn sides turns supply
+ripple into a differential output, so these figures read far higher than
+the mismatch rows. Those rows judge the PSRR (psrr_h_mc, 58.6 dB at its
+worst sample, and psrr_1m, 43.1 dB), and the plot marks their least
+samples and limits.
+
+![THD against frequency](doc/img/thd_frequency_transistor.png)
+
+![THD against amplitude](doc/img/thd_amplitude_transistor.png)
+
+![PSRR against frequency](doc/img/psrr_frequency.png)
 
 ## Layout
 
