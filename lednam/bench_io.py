@@ -36,6 +36,14 @@ def positive(name):
     return value
 
 
+def count(name):
+    """A whole number of 1 or more from the environment. signoff writes one from --at as 4.0."""
+    value = positive(name)
+    if not value.is_integer():
+        raise DataError(f"{name} must be a whole number: {os.environ[name]!r}")
+    return int(value)
+
+
 def range_h():
     """True for range H. signoff writes the parameter as 1 or 0, from --at as 1.0 or 0.0."""
     text = os.environ.get("SIGNOFF_RANGE_H")

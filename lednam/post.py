@@ -46,13 +46,21 @@ def _outputs(path, extra=()):
     return data, t, differential, common
 
 
+def _tone(args):
+    """Tone frequency and whole periods, from the options or else from a sweep's SIGNOFF_F0 and SIGNOFF_PERIODS."""
+    f0 = args.f0 if args.f0 is not None else bench_io.positive("SIGNOFF_F0")
+    periods = args.periods if args.periods is not None else bench_io.count("SIGNOFF_PERIODS")
+    return f0, periods
+
+
 def thd(args, bench):
+    f0, periods = _tone(args)
     data, t, output, common = _outputs(bench.path("thd.txt"), ["v(inp)", "v(inn)"])
-    start = t[-1] - args.periods / args.f0
+    start = t[-1] - periods / f0
     bench.check_common_mode(wave.mean(t, common, start, t[-1]), "over the analysed periods")
 
-    tone = spectrum.analyse(t, output, args.f0, args.periods)
-    reference = spectrum.analyse(t, data["v(inp)"] - data["v(inn)"], args.f0, args.periods)
+    tone = spectrum.analyse(t, output, f0, periods)
+    reference = spectrum.analyse(t, data["v(inp)"] - data["v(inn)"], f0, periods)
     return [
         ("thd_dbc", tone.thd_dbc),
         ("gain_db", 20 * np.log10(tone.amplitude / reference.amplitude)),
@@ -74,12 +82,13 @@ def floor(args, bench):
 
 
 def psrr(args, bench):
+    f0, periods = _tone(args)
     data, t, output, common = _outputs(bench.path("psrr.txt"), ["v(vdd)"])
-    start = t[-1] - args.periods / args.f0
+    start = t[-1] - periods / f0
     bench.check_common_mode(wave.mean(t, common, start, t[-1]), "over the analysed periods")
 
-    ripple = spectrum.amplitude(t, data["v(vdd)"], args.f0, args.periods)
-    residue = spectrum.amplitude(t, output, args.f0, args.periods)
+    ripple = spectrum.amplitude(t, data["v(vdd)"], f0, periods)
+    residue = spectrum.amplitude(t, output, f0, periods)
     return [("psrr_db", 20 * np.log10(ripple / residue))]
 
 
@@ -244,8 +253,8 @@ def _parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
     tone = argparse.ArgumentParser(add_help=False)
-    tone.add_argument("--f0", type=_positive, required=True, help="tone frequency (Hz)")
-    tone.add_argument("--periods", type=_count, required=True, help="whole periods at the record end")
+    tone.add_argument("--f0", type=_positive, help="tone frequency (Hz), else SIGNOFF_F0")
+    tone.add_argument("--periods", type=_count, help="whole periods at the record end, else SIGNOFF_PERIODS")
     benches.add_parser("thd", parents=[tone], help="distortion and gain").set_defaults(handler=thd)
     benches.add_parser("psrr", parents=[tone], help="supply rejection").set_defaults(handler=psrr)
 

@@ -84,6 +84,11 @@ def test_psrr(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert figures == {"psrr_db": pytest.approx(60.0, abs=0.05)}
 
+    monkeypatch.setenv("SIGNOFF_F0", "1000.0")
+    code, swept, _, err = run(monkeypatch, capsys, tmp_path, ["psrr", "--periods", "3"])
+    assert code == 0, err
+    assert swept == figures
+
 
 # averaged benches
 
@@ -371,10 +376,57 @@ def test_environment_is_required(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_VDD" in capsys.readouterr().err
 
 
-def test_missing_option_fails():
+def test_missing_option_fails(tmp_path, monkeypatch, capsys):
+    thd_file(tmp_path)
+    monkeypatch.delenv("SIGNOFF_PERIODS", raising=False)
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, ["thd", "--f0", "1e3"])
+    assert code == 1 and out == "" and "SIGNOFF_PERIODS is not set" in err
+
     with pytest.raises(SystemExit) as exit_info:
-        post.main(["thd", "--f0", "1e3"])
+        post.main(["thd", "--f0", "1e3", "--periods"])
     assert exit_info.value.code != 0
+
+
+# swept tone benches take f0 and periods from signoff's environment
+
+def test_tone_from_the_environment(tmp_path, monkeypatch, capsys):
+    thd_file(tmp_path)
+    _, given, _, _ = run(monkeypatch, capsys, tmp_path, ["thd", "--f0", "1e3", "--periods", "4"])
+
+    monkeypatch.setenv("SIGNOFF_F0", "1000.0")
+    monkeypatch.setenv("SIGNOFF_PERIODS", "4.0")
+    code, swept, _, err = run(monkeypatch, capsys, tmp_path, ["thd"])
+    assert code == 0, err
+    assert swept == given
+    assert swept["thd_dbc"] == pytest.approx(20 * np.log10(np.hypot(0.01, 0.003)), abs=0.1)
+
+
+def test_options_win_over_the_environment(tmp_path, monkeypatch, capsys):
+    thd_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_F0", "2000")
+    monkeypatch.setenv("SIGNOFF_PERIODS", "9")
+    code, figures, _, err = run(monkeypatch, capsys, tmp_path, ["thd", "--f0", "1e3", "--periods", "4"])
+    assert code == 0, err
+    assert figures["vout_vpp"] == pytest.approx(2.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("f0, periods, message", [
+    (None, "4", "SIGNOFF_F0 is not set"),
+    ("1e3", None, "SIGNOFF_PERIODS is not set"),
+    ("1e3", "4.5", "SIGNOFF_PERIODS must be a whole number"),
+    ("1e3", "0", "SIGNOFF_PERIODS must be positive"),
+    ("1e3", "four", "SIGNOFF_PERIODS is not a number"),
+    ("-1e3", "4", "SIGNOFF_F0 must be positive"),
+])
+def test_bad_tone_in_the_environment(tmp_path, monkeypatch, capsys, f0, periods, message):
+    thd_file(tmp_path)
+    for name, value in (("SIGNOFF_F0", f0), ("SIGNOFF_PERIODS", periods)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, ["thd"])
+    assert code == 1 and out == "" and message in err
 
 
 def test_module_runs_from_another_folder(tmp_path):
