@@ -433,6 +433,10 @@ def bench_body(text, dut, core=None, osdi=True):
             if osdi:
                 body.append("pre_osdi lednam.osdi")
             continue
+        # The model's own operating point converges, and its transient one
+        # did not in range L.
+        if key == "optran" and osdi:
+            continue
         body.append(line)
     if not found:
         raise DataError("the bench deck has no Xdut line")

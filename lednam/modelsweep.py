@@ -84,14 +84,17 @@ def read_runs(folder):
             reader = csv.DictReader(handle)
             if reader.fieldnames != FIELDS:
                 raise DataError(f"{path}: columns {reader.fieldnames}, expected {FIELDS}")
-            for row in reader:
-                for key in ("f0_hz", "amplitude_v"):
-                    row[key] = float(row[key])
+            for number, row in enumerate(reader, 2):
+                keys = ["f0_hz", "amplitude_v"]
                 if row["status"] == "ok":
-                    row["thd_dbc"] = float(row["thd_dbc"])
-                    row["vout_vpp"] = float(row["vout_vpp"])
+                    keys += ["thd_dbc", "vout_vpp"]
                 elif not row["status"].startswith("failed"):
-                    raise DataError(f"{path}: status {row['status']!r} is neither ok nor failed")
+                    raise DataError(f"{path}:{number}: status {row['status']!r} is neither ok nor failed")
+                for key in keys:
+                    try:
+                        row[key] = float(row[key])
+                    except (TypeError, ValueError):
+                        raise DataError(f"{path}:{number}: {key} {row[key]!r} is not a number") from None
                 rows.append(row)
     return rows
 

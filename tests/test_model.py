@@ -133,9 +133,10 @@ def test_ramps_hold_each_source_outside_its_window():
 
 
 def test_bench_body_renames_the_device_and_loads_the_model():
-    text = "title\n.include ../circuit/lednam.spice\nXdut a b lednam\n.control\nrun\n.endc\n"
+    text = "title\n.include ../circuit/lednam.spice\nXdut a b lednam\n.control\noptran 0 0 0 100n 100u 0\nrun\n.endc\n"
     body = modelbench.bench_body(text, "lednam_model")
     assert body == ["Xdut a b lednam_model", ".control", "pre_osdi lednam.osdi", "run", ".endc"]
+    assert "optran 0 0 0 100n 100u 0" in modelbench.bench_body(text, "lednam", osdi=False)
     assert "pre_osdi lednam.osdi" not in modelbench.bench_body(text, "lednam", osdi=False)
     with pytest.raises(DataError):
         modelbench.bench_body("title\nXdut a b other\n", "lednam_model")
