@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/lednam.toml
-MAIN_BENCHES := thd_h thd_l loop psrr iq power toggle startup
+MAIN_BENCHES := thd_h thd_l loop psrr iq power toggle startup model
 TT_OUT := build/tt
 
 .PHONY: all setup setup-test tt test check layout picture signoff crossings plots mismatch sweeps clean
@@ -70,7 +70,20 @@ mismatch: setup layout
 	$(PYTHON) -m lednam.mismatch $(MISMATCH_OUT) --samples $(MISMATCH_SAMPLES) --config $(CONFIG)
 
 # the longer sweeps, outside CI
-sweeps: mismatch
+sweeps: mismatch records model-records
+
+# THD of the model against frequency and amplitude, outside CI
+# Each run fits the model at its corner and range, then runs it at every
+# point. The table and plots overlay the transistor records of make records.
+MODEL_CONFIG := benches/model_records.toml
+MODEL_OUT := build/model_records
+.PHONY: model-records
+model-records: setup layout
+	signoff sim $(MODEL_CONFIG) model_sweep --samples 0 -j $(RECORD_CORES) --out $(MODEL_OUT); \
+	status=$$?; \
+	$(PYTHON) -m lednam.modelsweep collect $(MODEL_OUT) $(RECORD_TABLES)/thd_model.csv \
+	  $(RECORD_FIGURES)/thd_frequency.png $(RECORD_FIGURES)/thd_amplitude.png \
+	  --transistors $(RECORD_TABLES)/thd_transistor.csv && exit $$status
 
 # THD and PSRR records on the extracted core, outside CI
 # Each point is its own signoff sim, so a failed run loses only its own value,
@@ -106,9 +119,15 @@ $(RECORD_OUT)/psrr-%.log:
 	  --at f0=$$3 > $@ 2>&1; \
 	echo "signoff sim exit status $$?" >> $@
 
-# datasheet plots from the runs of make
-plots:
+# datasheet plots: the runs of make at tt, and the committed tables of
+# make sweeps (records, model records and mismatch)
+plots: setup
 	$(PYTHON) -m lednam.plots $(TT_OUT)/spec doc/img
+	$(PYTHON) -m lednam.records --plots-only $(RECORD_TABLES) $(RECORD_FIGURES)
+	$(PYTHON) -m lednam.modelsweep plot $(RECORD_TABLES)/thd_model.csv \
+	  $(RECORD_FIGURES)/thd_frequency.png $(RECORD_FIGURES)/thd_amplitude.png \
+	  --transistors $(RECORD_TABLES)/thd_transistor.csv
+	$(PYTHON) -m lednam.mismatch --plots-only --records $(RECORD_TABLES) --images $(RECORD_FIGURES)
 
 clean:
 	rm -rf build

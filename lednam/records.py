@@ -272,48 +272,24 @@ def psrr_figure(table, out, plt):
     _finish(figure, table, head, out, "psrr_frequency.png", plt)
 
 
-def thd_figure(table, out, plt):
-    rows, head = _measured(table, "thd_dbc")
-    full_scale = [row for row in rows if abs(row["amp_v"] - FULL_SCALE) <= SAME]
-    if not full_scale:
-        raise RecordError(f"{table}: no THD point at {FULL_SCALE} V to draw")
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    corners = list(dict.fromkeys(row["corner"] for row in full_scale))
-    for range_name, style in (("H", "o-"), ("L", "s--")):
-        for index, corner in enumerate(corners):
-            chosen = [row for row in full_scale if row["range"] == range_name and row["corner"] == corner]
-            if chosen:
-                axes.semilogx([row["f0_hz"] for row in chosen], [row["thd_dbc"] for row in chosen], style,
-                              color=f"C{index}", label=f"range {range_name}, {corner}")
-    axes.set_xlabel("tone frequency (Hz)")
-    axes.set_ylabel("THD, harmonics 2 to 40 (dBc)")
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("THD, 2.0 Vpp tone, range H into 100 ohm and 100 pF, range L into 600 ohm", fontsize=9)
-    _finish(figure, table, head, out, "thd_frequency_transistor.png", plt)
-
-
-def thd_amplitude_figure(table, out, plt):
-    rows, head = _measured(table, "thd_dbc")
-    rows = [row for row in rows if row["corner"] == "tt" and abs(row["f0_hz"] - 100e3) <= SAME * 100e3]
-    if not rows:
-        raise RecordError(f"{table}: no THD point at tt and 100 kHz to draw")
-    figure, axes = plt.subplots(figsize=(6.4, 3.2))
-    for range_name, style in (("H", "o-"), ("L", "s--")):
-        chosen = [row for row in rows if row["range"] == range_name]
-        # the source and Rin divide by 10.1/10, and the output is differential
-        axes.plot([4 * row["amp_v"] / 1.01 for row in chosen], [row["thd_dbc"] for row in chosen], style,
-                  label=f"range {range_name}")
-    axes.set_xlabel("nominal output (Vpp differential)")
-    axes.set_ylabel("THD, harmonics 2 to 40 (dBc)")
-    axes.legend(fontsize=7)
-    axes.set_title("THD against amplitude, 100 kHz, tt", fontsize=9)
-    _finish(figure, table, head, out, "thd_amplitude_transistor.png", plt)
+def draw(tables, figures):
+    figures.mkdir(parents=True, exist_ok=True)
+    plt = _pyplot()
+    psrr_figure(tables / SWEEPS["psrr"].csv, figures, plt)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "--plots-only":
+        try:
+            draw(Path(argv[1]), Path(argv[2]))
+        except RecordError as error:
+            print(f"lednam.records: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: python3 -m lednam.records RUNS TABLES FIGURES", file=sys.stderr)
+        print("usage: python3 -m lednam.records RUNS TABLES FIGURES, or --plots-only TABLES FIGURES",
+              file=sys.stderr)
         return 2
     runs, tables, figures = map(Path, argv)
     try:
@@ -322,11 +298,7 @@ def main(argv=None):
             records = collect(runs, sweep.bench)
             write(records, tables / sweep.csv, sweep)
             failed += [one for one in records if one.status != "ok"]
-        figures.mkdir(parents=True, exist_ok=True)
-        plt = _pyplot()
-        psrr_figure(tables / SWEEPS["psrr"].csv, figures, plt)
-        thd_figure(tables / SWEEPS["thd"].csv, figures, plt)
-        thd_amplitude_figure(tables / SWEEPS["thd"].csv, figures, plt)
+        draw(tables, figures)
     except RecordError as error:
         print(f"lednam.records: {error}", file=sys.stderr)
         return 1

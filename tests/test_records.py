@@ -196,7 +196,7 @@ def test_main_writes_failures_and_fails(runs, tmp_path, capsys):
 
     psrr = (tables / "psrr_frequency.csv").read_text().splitlines()
     assert psrr[1:] == ["corner,range,f0_hz,psrr_db,status,note", "tt,H,100000,95.19,ok,", "tt,H,1000000,71.50,ok,"]
-    for name in ("psrr_frequency.png", "thd_frequency_transistor.png", "thd_amplitude_transistor.png"):
+    for name in ("psrr_frequency.png",):
         assert (figures / name).stat().st_size > 1000
 
 

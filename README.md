@@ -97,8 +97,10 @@ devices, and the specification sets the Iq row on the schematic. The
 mismatch rows take 16 fixed-seed samples a corner, at the four locked
 corners or, for the project's own rows, at all five.
 `signoff run signoff/lednam_core.toml` ends SIGNOFF PASS and
-`signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio and
-model_agree open.
+`signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio
+open. The model rows (model_agree, model_margin) come from
+`signoff sim signoff/lednam.toml model --samples 0` at the five corners
+(2026-12-23), before that run.
 
 | Row | Limit | At tt | Worst over the corners | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -117,7 +119,8 @@ model_agree open.
 | idle_common_mode_mc (own row): output common mode at idle | within 50 mV of vdd/2 | -26.3 to +25.1 mV | -34.6 mV | ss_cold, range H, sample 15 | schematic | met |
 | output_floor_mc (own row): least Mp and Mn current over the thd_h tone | at least 0.3 mA | 0.437 mA | 0.321 mA | ss_cold, sample 5 | schematic | met |
 | pole_ratio: least spacing of the fitted poles, 100 pF | at least 2 | 1 | 1 | every corner, both ranges | schematic | open |
-| model_agree: model THD against the transistors | within 4 dB | | | | | not built |
+| model_agree: model THD against the transistors, thd_h condition | within 4 dB | 1.10 dB | 1.49 dB | ss_hot | model against extracted | met |
+| model_margin (own row): outer-loop margin of the model, range H, 100 pF | at least 50 deg | 64.4 deg | 62.4 deg | ss_cold | model | met |
 | thd_h_stretch (stretch) | at most -70 dBc | -76.9 dBc | -70.7 dBc | ss_hot | extracted | met |
 | psrr_1m (stretch): PSRR at 1 MHz, 16 samples a corner | at least 40 dB | 45.6 dB | 43.1 dB | ss_hot, sample 13 | extracted | met |
 
@@ -221,11 +224,68 @@ the mismatch rows. Those rows judge the PSRR (psrr_h_mc, 58.6 dB at its
 worst sample, and psrr_1m, 43.1 dB), and the plot marks their least
 samples and limits.
 
-![THD against frequency](doc/img/thd_frequency_transistor.png)
+![THD against frequency](doc/img/thd_frequency.png)
 
-![THD against amplitude](doc/img/thd_amplitude_transistor.png)
+![THD against amplitude](doc/img/thd_amplitude.png)
+
+The THD plots draw the model's curves (lines) with the transistor points of
+these records (markers), and come from `make model-records`.
 
 ![PSRR against frequency](doc/img/psrr_frequency.png)
+
+## Model
+
+`model/lednam.va` is a continuous-time Verilog-A model of both sides and
+the common-mode loop, compiled by OpenVAF. Per side it holds:
+
+| Part | In the model |
+|---|---|
+| stage 1 | current into o1 against the differential input (a spline of its swept curve), with the o1 conductance and capacitance |
+| stage 2 | current into o2 against o1, with the o2 conductance and capacitance |
+| stage 3 and the class-AB pair | current into the pair against o2, the pair's own current and charge against its state s = o3 + gn |
+| Mp and Mn | ln(I) against s, with a slope and a curvature against the drain voltage |
+| C1, C2, C3 | as the block simulations read them; C3 returns its current to the pair, as the stage-3 cascode does |
+| feedback side | the rest of the load on fbp and fbn, mostly the parked range L capacitors in range H |
+| common-mode loop | sense against a fraction of vdd, the cm_ctrl node and the fold sinks' current into o1 |
+
+The pair has one state, because the floating class-AB control makes o3 and
+gn a single high-impedance node whose two halves move in turn. Its charge
+includes both output gates, so the model sees Mp's gate while sourcing and
+Mn's while sinking. The currents are bounded by flat spline ends, and every
+internal node is held inside the rails through 1 mS beyond them.
+
+The model bench (`python3 -m lednam.modelbench`, the command bench `model`)
+takes its parameters at the corner that signoff gives it. It finds the
+closed-loop levels as the pole bench does, holds every node of the schematic
+blocks at those levels, and reads each stage's curve from a slow ramp of
+its input. The capacitances come from the pole bench's admittance fit at
+10 kHz and from AC runs of the held pair. It writes the model card
+(`card.spice`) into its run folder, runs the model and the transistors at
+the thd_h tone (2.0 Vpp, 100 kHz, range H, the line load), and prints the
+THD of each and their difference, thd_err_db. The transistor run takes the
+same netlist as the thd_h bench, the extracted core with its capacitance.
+It also prints the phase margin of the model's outer differential loop at
+100 pF, with the inner loops closed (`lednam_model_global` in
+`model/lednam_model.spice`).
+
+| Corner | Model THD | Transistor THD | thd_err_db | Model margin |
+|---|---|---|---|---|
+| tt | -78.0 dBc | -76.9 dBc | 1.10 dB | 64.4 deg |
+| ss_cold | -74.8 dBc | -74.7 dBc | 0.04 dB | 62.4 deg |
+| ss_hot | -72.2 dBc | -70.7 dBc | 1.49 dB | 63.4 deg |
+| ff_cold | -84.5 dBc | -83.0 dBc | 1.47 dB | 64.9 deg |
+| ff_hot_low | -78.9 dBc | -77.7 dBc | 1.26 dB | 64.4 deg |
+
+These are from `signoff sim signoff/lednam.toml model --samples 0` at the
+five corners (2026-12-23). The planted fault `tests/faults/miller_c1_tenth.patch`
+gives C1 a tenth of its area, and the model's margin then falls to
+1.8 degrees at tt, so the row model_margin catches it.
+
+`make model-records` (part of `make sweeps`) fits the model at tt, ss_hot
+and ff_cold in both ranges and records its THD from 10 kHz to 1 MHz and
+against amplitude at 100 kHz in `doc/records/thd_model.csv`, with the
+plots `doc/img/thd_frequency.png` and `doc/img/thd_amplitude.png`, which
+overlay the transistor points of `make records`.
 
 ## Layout
 
@@ -268,6 +328,7 @@ spread over the runs of the call.
 | startup | supply ramp, outputs held at vddo, ibias late | 2 | 51 s |
 | poles | closed-loop transient, then .ac of the held stages | 2 | 19 s |
 | floor | the thd_h tone on the schematic core | 1 | 8 s |
+| model | block ramps and AC runs, the model and the extracted core at the thd_h tone | 1 | about 90 s (five corners at once, -j 3, not at ss_cold alone) |
 
 The whole of `.ci/run` on a clean clone took 1214 s (about 20 minutes) on
 8 cores, with both planted faults.
@@ -280,15 +341,17 @@ The whole of `.ci/run` on a clean clone took 1214 s (about 20 minutes) on
 - `signoff/pending`: every row not met and every part not built yet.
 
 The benches and sign-off need no package beyond those that `pyproject.toml`
-names. `make plots` also needs matplotlib (`pip install -e '.[plots]'`).
+names, and `make` installs them with matplotlib for the plots. The model
+bench also needs OpenVAF (`openvaf`) on the path.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, the core `lednam_core` and the wrapper `lednam` |
+| model/ | the Verilog-A model and its SPICE wrappers |
 | layout/ | one Magic procedure a block, the core's assembly script and the picture script |
 | benches/ | ngspice testbenches and their shared fixture |
-| lednam/ | measurement code: FFT THD and gain, settling, phase margin, pole spacing, Iq |
+| lednam/ | measurement code: FFT THD and gain, settling, phase margin, pole spacing, Iq, the model fit and the records |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
