@@ -13,11 +13,11 @@ Ib vdd ibias pwl(0 {10u*(1-late)} 15u {10u*(1-late)} 15.01u 10u)
 Rib vdd ibias 10meg
 Cib vdd ibias 1p
 
-* outputs held at vddo until 20 us through 10 ohm switches
+* outputs held at vddo until 20 us through 0.5 ohm switches
 Vhold hold 0 pwl(0 {held} 20u {held} 20.01u 0)
 Shp outp vddo hold 0 hold_switch
 Shn outn vddo hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.model hold_switch sw vt=0.5 vh=0.1 ron=0.5 roff=1e12
 
 * inputs idle at 0.9 V through 100 ohm
 Vinp inp_s 0 0.9

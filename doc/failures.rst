@@ -428,3 +428,27 @@ to the inner loops. The model bench now opens the outer differential loop
 alone, between the output and Rf, with the inner loops closed, which is
 the margin that C1 sets. It reads 62.4 to 64.9 degrees over the five
 corners and 1.8 degrees at tt with the planted fault.
+
+Start-up bench did not hold the outputs at the rail
+---------------------------------------------------
+
+The case of the start-up bench that holds both outputs at vddo until 20 us
+did so through 10 ohm switches, and the output stage pulled against them
+to about 2.2 V (110 mA a switch), so the case never started from the rail.
+The switches are now 0.5 ohm, and the outputs sit at 3.245 V at tt until
+they are released. The figure did not move (42.6 us worst, ss_hot, range
+L, ``signoff sim`` of the startup bench at tt and ss_hot, extracted),
+because every case is set by the same 4.2 us tail of the CMFB's vdd/2
+reference.
+
+One mismatch sample in 200 off its common mode
+----------------------------------------------
+
+In the 200-sample PSRR record at tt (``make mismatch``, extracted core)
+sample 48 holds its output common mode 51 mV below vdd/2 under the supply
+ripple, and the bench's 50 mV operating-point check rejects the run. The
+sign-off's 16 samples a corner do not draw it. The schematic idle record
+of the same 200 samples reaches -41 mV at worst (sample 70, range H). The
+spread comes from the CMFB error pair and its 66 kohm degeneration, whose
+value the common-mode margin at ff, 3.0 V and 85 C fixes. It stays open in
+signoff/pending.
