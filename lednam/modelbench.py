@@ -550,9 +550,6 @@ def extract(setup):
     return held, values
 
 
-THD_RECORD = (4, 20e-6)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lednam.modelbench",
                                      description="Fit the Lednam model and compare its THD with the transistors.")
@@ -570,7 +567,7 @@ def main(argv=None):
                             args.f0, args.periods, setup.vdd)
         transistors = run_tone(setup.folder, "tone_transistors",
                                tone_deck(setup, transistor_includes(setup), "lednam",
-                                         args.f0, amplitude, True, record, True),
+                                         args.f0, amplitude, True, record, False),
                                args.f0, args.periods, setup.vdd)
         margin = model_margin(setup, setup.folder)
     except (BenchError, DataError, post.OperatingPointError, OSError, subprocess.TimeoutExpired) as error:

@@ -167,6 +167,16 @@ def transistor_points(path):
     return points
 
 
+def _finish(plt, figure, axis, title, note, path):
+    axis.set_ylabel("THD, harmonics 2 to 40 (dBc)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    figure.text(0.01, 0.005, note, fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def plot_frequency(rows, transistors, path, note):
     plt = _pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
@@ -190,13 +200,8 @@ def plot_frequency(rows, transistors, path, note):
     axis.axhline(-60, color="grey", linewidth=0.5)
     axis.axhline(-70, color="grey", linewidth=0.5, linestyle="--")
     axis.set_xlabel("tone frequency (Hz)")
-    axis.set_ylabel("THD, harmonics 2 to 40 (dBc)")
-    axis.set_title("THD against frequency, 2.0 Vpp; lines model, markers extracted transistors", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.005, note, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _finish(plt, figure, axis, "THD against frequency, 2.0 Vpp; lines model, markers extracted transistors",
+            note, path)
 
 
 def plot_amplitude(rows, transistors, path, note):
@@ -214,13 +219,7 @@ def plot_amplitude(rows, transistors, path, note):
         if row["corner"] == "tt" and row["f0_hz"] == AMPLITUDE_F0:
             axis.plot(nominal_vpp(row["amp_v"]), row["thd_dbc"], "kx")
     axis.set_xlabel("nominal differential output (Vpp); crosses: extracted transistors, tt")
-    axis.set_ylabel("THD, harmonics 2 to 40 (dBc)")
-    axis.set_title("THD against output amplitude at 100 kHz, model", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.005, note, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    _finish(plt, figure, axis, "THD against output amplitude at 100 kHz, model", note, path)
 
 
 def draw(rows, transistors_path, frequency_png, amplitude_png, source):
