@@ -424,31 +424,18 @@ Model margin that did not see a Miller fault
 The model's margin was first read as the loop bench reads the transistors,
 with every loop opened at the drains. With C1 at a tenth of its area that
 figure stayed at 74.7 degrees, because the crossings that it reads belong
-to the inner loops. The model bench now opens the outer differential loop
-alone, between the output and Rf, with the inner loops closed, which is
-the margin that C1 sets. It reads 62.4 to 64.9 degrees over the five
-corners and 1.8 degrees at tt with the planted fault.
+to the inner loops. The model bench then opened the outer differential loop
+alone, between the output and Rf, with the inner loops closed, which is the
+margin that C1 sets.
 
-Start-up bench did not hold the outputs at the rail
----------------------------------------------------
-
-The case of the start-up bench that holds both outputs at vddo until 20 us
-did so through 10 ohm switches, and the output stage pulled against them
-to about 2.2 V (110 mA a switch), so the case never started from the rail.
-The switches are now 0.5 ohm, and the outputs sit at 3.245 V at tt until
-they are released. The figure did not move (42.6 us worst, ss_hot, range
-L, ``signoff sim`` of the startup bench at tt and ss_hot, extracted),
-because every case is set by the same 4.2 us tail of the CMFB's vdd/2
-reference.
-
-One mismatch sample in 200 off its common mode
-----------------------------------------------
-
-In the 200-sample PSRR record at tt (``make mismatch``, extracted core)
-sample 48 holds its output common mode 51 mV below vdd/2 under the supply
-ripple, and the bench's 50 mV operating-point check rejects the run. The
-sign-off's 16 samples a corner do not draw it. The schematic idle record
-of the same 200 samples reaches -41 mV at worst (sample 70, range H). The
-spread comes from the CMFB error pair and its 66 kohm degeneration, whose
-value the common-mode margin at ff, 3.0 V and 85 C fixes. It stays open in
-signoff/pending.
+The first CI run with the planted fault still did not catch it. The faulted
+model left its operating point on the tone, so the bench exited without any
+figure, and the margin row had no value to fail. Its margin was also read
+as the distance of T from -1, which gave 53.7 degrees at tt, although the
+phase had passed -180 degrees at 3 MHz with 14 dB of loop gain left. The
+bench now reads the outer loop's margin as 180 degrees plus the phase
+unwrapped from 1 kHz (``loop.outer_margin``), prints the margin before it
+runs the model's tone, and leaves out only the THD figures when the model is
+off its operating point. ``signoff sim`` of the model bench at the five
+corners gives 62.4 to 64.9 degrees, and -52.8 to -55.6 degrees with the
+planted fault.

@@ -55,18 +55,8 @@ class Margin:
     crossings: tuple
 
 
-def phase_margin(f, T):
-    """Smallest phase margin over every unity crossing of |T|.
-
-    The margin at a crossing is how far T lies from -1 there, in degrees of
-    phase either way: 180 less the magnitude of its phase wrapped into
-    (-180, 180]. With every loop opened at the output drains, the phase of T
-    rises through +90 degrees at low frequency, so a phase unwrapped from the
-    first point says nothing. This reading cannot tell a stable loop from
-    an unstable one with the same distance to -1, which the kick response
-    decides. Returns a Margin with the worst margin, its frequency and all
-    (frequency, margin) pairs.
-    """
+def _crossings(f, T):
+    """(frequency, phase in degrees unwrapped from the first point) at each unity crossing of |T|."""
     f = np.asarray(f, dtype=float)
     T = np.asarray(T, dtype=complex)
     if f.ndim != 1 or f.shape != T.shape or len(f) < 3:
@@ -96,9 +86,36 @@ def phase_margin(f, T):
         fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         frequency = np.exp(logf[index] + fraction * (logf[index + 1] - logf[index]))
         angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        wrapped = (angle + 180) % 360 - 180
-        crossings.append((float(frequency), float(180 - abs(wrapped))))
+        crossings.append((float(frequency), float(angle)))
+    return crossings
 
+
+def phase_margin(f, T):
+    """Smallest phase margin over every unity crossing of |T|.
+
+    The margin at a crossing is how far T lies from -1 there, in degrees of
+    phase either way: 180 less the magnitude of its phase wrapped into
+    (-180, 180]. With every loop opened at the output drains, the phase of T
+    rises through +90 degrees at low frequency, so a phase unwrapped from the
+    first point says nothing. This reading cannot tell a stable loop from
+    an unstable one with the same distance to -1, which the kick response
+    decides. Returns a Margin with the worst margin, its frequency and all
+    (frequency, margin) pairs.
+    """
+    crossings = [(frequency, 180 - abs((angle + 180) % 360 - 180)) for frequency, angle in _crossings(f, T)]
+    frequency, margin = min(crossings, key=lambda crossing: crossing[1])
+    return Margin(margin, frequency, tuple(crossings))
+
+
+def outer_margin(f, T):
+    """Smallest phase margin of a single loop whose phase falls from the first point.
+
+    The margin at each unity crossing is 180 degrees plus the phase of T
+    unwrapped from the first point, so a loop whose phase has passed -180
+    degrees before it crosses reads a negative margin. This is the reading
+    for an outer loop with its inner loops closed.
+    """
+    crossings = [(frequency, 180 + angle) for frequency, angle in _crossings(f, T)]
     frequency, margin = min(crossings, key=lambda crossing: crossing[1])
     return Margin(margin, frequency, tuple(crossings))
 

@@ -37,6 +37,10 @@ WRAPPER = "model/lednam_model.spice"
 CARD = "lednam_fit"
 
 
+class OffOperatingPoint(BenchError):
+    """A tone run whose output common mode is off vdd/2, so its THD means nothing."""
+
+
 @dataclass(frozen=True)
 class Held:
     """Closed-loop levels and the levels the held circuit adds to them."""
@@ -470,7 +474,7 @@ def run_tone(folder, name, deck, f0, periods, vdd):
     start = t[-1] - periods / f0
     fault = bench_io.common_mode_fault(wave.mean(t, common, start, t[-1]), vdd, f" in the {name} run")
     if fault:
-        raise BenchError(fault)
+        raise OffOperatingPoint(fault)
     return spectrum.analyse(t, output, f0, periods)
 
 
@@ -488,7 +492,7 @@ def model_margin(setup, folder, cload=100e-12, range_h=True):
     (folder / "loop.sp").write_text(loop_deck(setup, folder, cload, range_h))
     run_ngspice(folder, "loop.sp", "loop.log")
     f, ratio = post.return_ratio(folder / "loop_dm.txt", "dm")
-    return loop.phase_margin(f, ratio)
+    return loop.outer_margin(f, ratio)
 
 
 # extraction, shared with the sweeps
@@ -558,18 +562,28 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         setup = environment(range_h=True)
-        held, values = extract(setup)
+        extract(setup)
+        margin = model_margin(setup, setup.folder)
         record = (args.periods, 60e-6 - args.periods / args.f0)
         amplitude = 0.505
-        modelled = run_tone(setup.folder, "tone_model",
-                            tone_deck(setup, model_includes(setup, setup.folder), "lednam_model",
-                                      args.f0, amplitude, True, record, True),
-                            args.f0, args.periods, setup.vdd)
         transistors = run_tone(setup.folder, "tone_transistors",
                                tone_deck(setup, transistor_includes(setup), "lednam",
                                          args.f0, amplitude, True, record, False),
                                args.f0, args.periods, setup.vdd)
-        margin = model_margin(setup, setup.folder)
+        figures = [("pm_model_deg", margin.phase_deg), ("thd_transistor_dbc", transistors.thd_dbc),
+                   ("h3_transistor_dbc", 20 * np.log10(transistors.harmonics[3] / transistors.amplitude))]
+
+        # A model that leaves its operating point on the tone (an unstable
+        # one, for example) has no THD to compare, so the bench prints its
+        # margin alone and model_agree stays without a value.
+        try:
+            modelled = run_tone(setup.folder, "tone_model",
+                                tone_deck(setup, model_includes(setup, setup.folder), "lednam_model",
+                                          args.f0, amplitude, True, record, True),
+                                args.f0, args.periods, setup.vdd)
+        except OffOperatingPoint as error:
+            print(f"lednam.modelbench: no model THD, {error}", file=sys.stderr)
+            return emit("lednam.modelbench", figures)
     except (BenchError, DataError, post.OperatingPointError, OSError, subprocess.TimeoutExpired) as error:
         print(f"lednam.modelbench: {error}", file=sys.stderr)
         return 1
@@ -577,10 +591,8 @@ def main(argv=None):
     return emit("lednam.modelbench", [
         ("thd_err_db", abs(modelled.thd_dbc - transistors.thd_dbc)),
         ("thd_model_dbc", modelled.thd_dbc),
-        ("thd_transistor_dbc", transistors.thd_dbc),
-        ("pm_model_deg", margin.phase_deg),
         ("h3_model_dbc", 20 * np.log10(modelled.harmonics[3] / modelled.amplitude)),
-        ("h3_transistor_dbc", 20 * np.log10(transistors.harmonics[3] / transistors.amplitude)),
+        *figures,
     ])
 
 

@@ -284,3 +284,44 @@ def test_ring_growth_of_nothing():
     t = np.linspace(0, 6e-6, 601)
     with pytest.raises(DataError, match="moved nothing"):
         loop.ring_growth(t, np.ones_like(t), 1e-6, 1e-6)
+
+
+def test_outer_margin_of_a_two_pole_loop():
+    gain, first, second = 1e8, 0.1, 3e6
+    f = np.logspace(3, 9, 241)
+    margin = loop.outer_margin(f, gain / ((1 + 1j * f / first) * (1 + 1j * f / second)))
+
+    quadratic = [1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2]
+    crossing = np.sqrt(max(np.roots(quadratic).real))
+    expected = 180 - np.degrees(np.arctan(crossing / first) + np.arctan(crossing / second))
+    assert margin.phase_deg == pytest.approx(expected, abs=0.5)
+    assert margin.frequency_hz == pytest.approx(crossing, rel=0.01)
+
+
+def test_outer_margin_is_negative_past_minus_180():
+    # three poles: the phase passes -180 before |T| = 1, so the loop is unstable
+    f = np.logspace(0, 7, 701)
+    margin = loop.outer_margin(f, 100 / (1 + 1j * f / 1e3) ** 3)
+
+    x = np.sqrt(100 ** (2 / 3) - 1)
+    assert margin.phase_deg == pytest.approx(180 - 3 * np.degrees(np.arctan(x)), abs=0.1)
+    assert margin.phase_deg == pytest.approx(-52.7, abs=0.1)
+    # the distance to -1 reads the same size with the other sign
+    assert loop.phase_margin(f, 100 / (1 + 1j * f / 1e3) ** 3).phase_deg == pytest.approx(52.7, abs=0.1)
+
+
+@pytest.mark.parametrize("phases, worst", [
+    ([0, -60, -160, -120, -90, -80], 0),
+    ([0, -60, -90, -100, -170, -175], 2),
+])
+def test_outer_margin_takes_the_worst_crossing(phases, worst):
+    expected = node_crossings(phases)
+    margin = loop.outer_margin(*piecewise(phases))
+    assert margin.phase_deg == pytest.approx(expected[worst][1], rel=1e-9)
+    assert margin.frequency_hz == pytest.approx(expected[worst][0], rel=1e-9)
+
+
+def test_outer_margin_raises_without_a_crossing():
+    f = np.logspace(0, 6, 121)
+    with pytest.raises(DataError, match="sweep ends"):
+        loop.outer_margin(f, 1e6 / (1 + 1j * f / 1e3))

@@ -282,8 +282,11 @@ It also prints the phase margin of the model's outer differential loop at
 
 These are from `signoff sim signoff/lednam.toml model --samples 0` at the
 five corners (2026-12-23). The planted fault `tests/faults/miller_c1_tenth.patch`
-gives C1 a tenth of its area, and the model's margin then falls to
-1.8 degrees at tt, so the row model_margin catches it.
+gives C1 a tenth of its area. The model's outer loop then crosses over
+near 5 MHz with its phase already past -180 degrees, and its margin reads
+-52.8 to -55.6 degrees over the five corners, so the row model_margin
+catches it. The model also leaves its operating point on the tone, so the
+bench prints no THD for it, and model_agree has no value under the fault.
 
 `make model-records` (part of `make sweeps`) fits the model at tt, ss_hot
 and ff_cold in both ranges and records its THD from 10 kHz to 1 MHz and
