@@ -102,9 +102,8 @@ mismatch rows take 16 fixed-seed samples a corner, at the four locked
 corners or, for the project's own rows, at all five.
 `signoff run signoff/lednam_core.toml` ends SIGNOFF PASS and
 `signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio
-open. The model rows (model_agree, model_margin) come from
-`signoff sim signoff/lednam.toml model --samples 0` at the five corners
-(2026-12-23), before that run.
+open. The model bench fits the model to the schematic blocks, and compares
+it with the extracted core.
 
 | Row | Limit | At tt | Worst over the corners | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -337,8 +336,9 @@ spread over the runs of the call.
 | floor | the thd_h tone on the schematic core | 1 | 8 s |
 | model | block ramps and AC runs, the model and the extracted core at the thd_h tone | 1 | about 90 s (five corners at once, -j 3, not at ss_cold alone) |
 
-The whole of `.ci/run` on a clean clone took 1214 s (about 20 minutes) on
-8 cores, with both planted faults.
+The whole of `.ci/run` on a clean clone took 1323 s (about 22 minutes) on
+8 cores on 2026-12-23, with the model bench at five corners and the three
+planted faults.
 
 ## Design notes
 
