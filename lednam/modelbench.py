@@ -1,13 +1,11 @@
 """Model bench: fit model/lednam.va to block simulations, then run it against the transistors."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -105,8 +103,6 @@ def _held_lines(setup, levels, replace=None):
 
 
 def _control(*lines):
-    # No optran here: a DC sweep that starts far from the held levels only
-    # converges through gmin and source stepping.
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             *lines, ".endc", ".end", ""]
 
@@ -165,7 +161,7 @@ class Window:
     held: dict
 
 
-def ramp_sources(levels, windows, sources):
+def ramp_sources(windows, sources):
     """PWL values of each source: its level, and a ramp in its own windows.
 
     Each window moves its sources to their start values over SETTLE, ramps
@@ -196,9 +192,15 @@ def ramp_window(t, index, margin=0.02):
     return (t >= begin + margin * RAMP) & (t <= begin + (1 - margin) * RAMP)
 
 
-def _pwl_line(line, pwl):
-    words = line.split()
-    return f"{words[0]} {words[1]} {words[2]} dc {words[4]} ac 0 pwl({pwl})"
+def ramped_sources(levels, pwl):
+    """The holding sources named in pwl, each with its ramps added to its DC level."""
+    lines = {}
+    for line in polebench.holding_sources(levels):
+        words = line.split()
+        name = words[0].lower()
+        if name in pwl:
+            lines[name] = f"{words[0]} {words[1]} {words[2]} dc {words[4]} ac 0 pwl({pwl[name]})"
+    return lines
 
 
 def stage_windows(held, vdd):
@@ -223,14 +225,12 @@ def sweep_deck(setup, held):
     levels, s_q = held.levels, held.s_q
     sources = {"vh_sump": levels["sum_p"], "vh_o1p": levels["o1p"], "vh_o2p": levels["o2p"],
                "vh_sp": s_q, "vh_outp": levels["outp"]}
-    pwl, stop = ramp_sources(sources, stage_windows(held, setup.vdd), sources)
+    pwl, stop = ramp_sources(stage_windows(held, setup.vdd), sources)
     replace = {
         "vh_sumn": f"Eh_sumn sum_n sum_x sum_p 0 -1\nVh_sumx sum_x 0 dc {2 * levels['sum_p']:.10g}",
         "vh_o3p": f"Eh_o3p o3p s_p gnp 0 -1\nVh_sp s_p 0 dc {s_q:.10g} ac 0 pwl({pwl['vh_sp']})",
     }
-    for name in ("vh_sump", "vh_o1p", "vh_o2p", "vh_outp"):
-        line = next(line for line in polebench.holding_sources(levels) if line.split()[0].lower() == name)
-        replace[name] = _pwl_line(line, pwl[name])
+    replace.update(ramped_sources(levels, {name: pwl[name] for name in ("vh_sump", "vh_o1p", "vh_o2p", "vh_outp")}))
     charge_points = np.linspace(s_q - SPAN_S - 0.2, s_q + SPAN_S + 0.2, CHARGE_POINTS)
     step = RAMP / 1000
     return "\n".join([
@@ -279,11 +279,9 @@ def common_deck(setup, held):
     levels = held.levels
     out = levels["outp"]
     sources = {"vh_outp": out, "vh_cmfb": levels["cm_ctrl"], "vh_cm": levels["cm_ctrl"]}
-    pwl, stop = ramp_sources(sources, common_windows(held), sources)
+    pwl, stop = ramp_sources(common_windows(held), sources)
     replace = {"vh_outn": f"Eh_outn outn outn_x outp 0 1\nVh_outnx outn_x 0 dc {levels['outn'] - out:.10g}"}
-    for name in sources:
-        line = next(line for line in polebench.holding_sources(levels) if line.split()[0].lower() == name)
-        replace[name] = _pwl_line(line, pwl[name])
+    replace.update(ramped_sources(levels, pwl))
     step = RAMP / 1000
     return "\n".join([
         "Lednam model: common-mode loop",
@@ -341,10 +339,9 @@ def fit(setup, held, systems, folder, sweep_log):
 
     samples = echoed(sweep_log, "charge")
     charge = model.charge(samples[:, 0], samples[:, 1])
-    values.update(model.fit_spline(np.linspace(samples[0, 0], samples[-1, 0], 400),
-                                   np.interp(np.linspace(samples[0, 0], samples[-1, 0], 400),
-                                             samples[:, 0], charge),
-                                   lo, hi, "pair charge").parameters("q3"))
+    s_fine = np.linspace(samples[0, 0], samples[-1, 0], 400)
+    values.update(model.fit_spline(s_fine, np.interp(s_fine, samples[:, 0], charge), lo, hi,
+                                   "pair charge").parameters("q3"))
     c3 = float(echoed(sweep_log, "coupling")[0, 0])
 
     # Nodes o1 and o2 from the fit of the held admittances. Their columns of
@@ -498,25 +495,12 @@ def model_margin(setup, folder, cload=100e-12, range_h=True):
 # extraction, shared with the sweeps
 
 def environment(range_h):
-    """The run's folder, supplies and netlists from signoff, at the range asked for.
+    """signoff's run at the range asked for.
 
     The model_agree row has no range of its own, so SIGNOFF_RANGE_H may be
     missing, and the range goes into every deck as a .param.
     """
-    values = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
-    for name, value in values.items():
-        if not value or not Path(value).is_file():
-            raise DataError(f"{name} is not set to a file")
-    if os.environ.get("SIGNOFF_RANGE_H") is not None and bench_io.range_h() != range_h:
-        raise DataError("SIGNOFF_RANGE_H differs from the range that the model bench runs")
-    root = Path.cwd()
-    for part in ("circuit/lednam.spice", "circuit/lednam_core.spice", "benches/fixture.spice",
-                 "benches/thd_h.sp", "benches/loop.sp", VA, WRAPPER):
-        if not (root / part).is_file():
-            raise DataError(f"{root / part} not found, run from the project's root")
-    return polebench.Setup(bench_io.folder(), root, Path(values["SIGNOFF_HEADER"]).resolve(),
-                           Path(values["SIGNOFF_NETLIST"]).resolve(), bench_io.positive("SIGNOFF_VDD"),
-                           range_h)
+    return polebench._environment(range_h, ("benches/thd_h.sp", "benches/loop.sp", VA, WRAPPER))
 
 
 def with_range(deck, range_h):
@@ -584,7 +568,7 @@ def main(argv=None):
         except OffOperatingPoint as error:
             print(f"lednam.modelbench: no model THD, {error}", file=sys.stderr)
             return emit("lednam.modelbench", figures)
-    except (BenchError, DataError, post.OperatingPointError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, DataError, OSError, subprocess.TimeoutExpired) as error:
         print(f"lednam.modelbench: {error}", file=sys.stderr)
         return 1
 

@@ -16,9 +16,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import bench_io, modelbench, post
+from . import bench_io, modelbench
 from .bench_io import emit
 from .polebench import BenchError
 from .wave import DataError
@@ -62,7 +60,7 @@ def run():
                                         f0, amplitude, setup.range_h, _record(f0), True)
             tone = modelbench.run_tone(setup.folder, name, deck, f0, PERIODS, setup.vdd)
             row.update(vout_vpp=f"{2 * tone.amplitude:.4f}", thd_dbc=f"{tone.thd_dbc:.2f}")
-        except (BenchError, DataError, post.OperatingPointError) as error:
+        except (BenchError, DataError) as error:
             row["status"] = f"failed: {error}"[:200]
         rows.append(row)
     with open(setup.folder / "model_sweep.csv", "w", newline="") as handle:
@@ -263,7 +261,7 @@ def main(argv=None):
         if args.command == "plot":
             return replot(args)
         figures = run()
-    except (BenchError, DataError, post.OperatingPointError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, DataError, OSError, subprocess.TimeoutExpired) as error:
         print(f"lednam.modelsweep: {error}", file=sys.stderr)
         return 1
     return emit("lednam.modelsweep", figures)

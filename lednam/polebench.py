@@ -59,9 +59,18 @@ class Setup:
     range_h: bool
 
 
-def _environment():
+def _environment(range_h=None, parts=()):
+    """The run's folder, supplies and netlists from signoff.
+
+    The range comes from SIGNOFF_RANGE_H, or is given by a bench that runs
+    one range of its own, which SIGNOFF_RANGE_H must then match if it is set.
+    parts are project files that the bench needs besides the circuits.
+    """
     values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_RANGE_H"):
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    if range_h is None:
+        needed += ("SIGNOFF_RANGE_H",)
+    for name in needed:
         values[name] = os.environ.get(name)
         if not values[name]:
             raise DataError(f"{name} is not set")
@@ -70,11 +79,14 @@ def _environment():
         if not Path(values[name]).is_file():
             raise DataError(f"{name} {values[name]} is not a file")
     vdd = bench_io.positive("SIGNOFF_VDD")
-    range_h = bench_io.range_h()
+    if range_h is None:
+        range_h = bench_io.range_h()
+    elif os.environ.get("SIGNOFF_RANGE_H") is not None and bench_io.range_h() != range_h:
+        raise DataError("SIGNOFF_RANGE_H differs from the range that the bench runs")
 
     # commands start in the project's root, which may be a fault's copy
     root = Path.cwd()
-    for part in ("circuit/lednam.spice", "circuit/lednam_core.spice", "benches/fixture.spice"):
+    for part in ("circuit/lednam.spice", "circuit/lednam_core.spice", "benches/fixture.spice", *parts):
         if not (root / part).is_file():
             raise DataError(f"{root / part} not found, run from the project's root")
     return Setup(folder, root, Path(values["SIGNOFF_HEADER"]).resolve(),

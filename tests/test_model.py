@@ -115,7 +115,7 @@ def test_echoed_reads_the_deck_lines_and_refuses_garbage():
 
 def test_ramps_hold_each_source_outside_its_window():
     windows = [modelbench.Window("a", 0.0, 1.0, {}), modelbench.Window("b", 2.0, 3.0, {"a": 0.25})]
-    pwl, stop = modelbench.ramp_sources({"a": 0.5, "b": 2.5}, windows, {"a": 0.5, "b": 2.5})
+    pwl, stop = modelbench.ramp_sources(windows, {"a": 0.5, "b": 2.5})
     span = 2 * modelbench.SETTLE + modelbench.RAMP
     assert stop == pytest.approx(2 * span)
     a = np.array(pwl["a"].split(), dtype=float).reshape(-1, 2)
