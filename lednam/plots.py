@@ -22,6 +22,13 @@ def _pyplot():
     return plt
 
 
+def _save(plt, figure, out, name):
+    figure.text(0.01, 0.005, NOTE, fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=90)
+    plt.close(figure)
+
+
 def loop_gain(runs, out, plt):
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     for range_h, label in ((1, "range H"), (0, "range L")):
@@ -42,10 +49,7 @@ def loop_gain(runs, out, plt):
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.set_title("Loop gain, tt, 100 pF per output", fontsize=9)
-    figure.text(0.01, 0.005, NOTE, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "loop_gain.png", dpi=90)
-    plt.close(figure)
+    _save(plt, figure, out, "loop_gain.png")
 
 
 def output_spectrum(runs, out, plt):
@@ -63,10 +67,7 @@ def output_spectrum(runs, out, plt):
     axes.set_ylim(-140, 5)
     axes.legend(fontsize=7)
     axes.set_title("Harmonics of the differential output, 2.0 Vpp, tt (even ones cancel)", fontsize=9)
-    figure.text(0.01, 0.005, NOTE, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "harmonics.png", dpi=90)
-    plt.close(figure)
+    _save(plt, figure, out, "harmonics.png")
 
 
 def _outputs(path):
@@ -98,10 +99,7 @@ def mode_toggle(runs, out, plt):
     axes[0, 0].set_ylabel("output common mode (V)")
     axes[1, 0].set_ylabel("differential (mV)")
     figure.suptitle("Mode toggle with idle inputs, tt, line load", fontsize=9)
-    figure.text(0.01, 0.005, NOTE, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "toggle.png", dpi=90)
-    plt.close(figure)
+    _save(plt, figure, out, "toggle.png")
 
 
 def start_up(runs, out, plt):
@@ -122,10 +120,7 @@ def start_up(runs, out, plt):
         axes[row].legend(fontsize=7, loc="lower right")
     axes[-1].set_xlabel("time (us)")
     figure.suptitle("Start-up, tt, output common mode", fontsize=9)
-    figure.text(0.01, 0.005, NOTE, fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "startup.png", dpi=90)
-    plt.close(figure)
+    _save(plt, figure, out, "startup.png")
 
 
 def main(argv=None):
