@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 optran 0 0 0 100n 100u 0
 save v(outp) v(outn) i(vddo) i(vinp) i(vinn) @m.xdut.xcore.xoutp.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xoutn.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 20n 20u 0 20n
+tran 100n 10u 0 100n
 wrdata iq.txt v(outp) v(outn) i(vddo) i(vinp) i(vinn) @m.xdut.xcore.xoutp.xmn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xoutn.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end

@@ -1,19 +1,17 @@
 Lednam loop gain, differential and common mode
 .include ../circuit/lednam.spice
-.param range_h=1 cload=100p kick_n=-200u
+.include fixture.spice
+.param range_h=1 cload=100p
 
-* supplies and bench sources
+* supplies
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
+
+* inputs idle at 0.9 V through 100 ohm
 Vinp inp_s 0 0.9
 Vinn inn_s 0 0.9
 Rsp inp_s inp 100
 Rsn inn_s inn 100
-Ib vdd ibias 10u
-Rib vdd ibias 10meg
-Cib vdd ibias 1p
-Vmode mode_s 0 {range_h*vdd}
-Rmode mode_s mode 1k
 
 * line load: 100 ohm (range H) or 600 ohm (range L) and cload per output
 Rl outp outn {range_h*100 + (1-range_h)*600}
@@ -21,27 +19,43 @@ Clp outp 0 {cload}
 Cln outn 0 {cload}
 
 * Tian probes between the output-stage drains and the Miller, feedback
-* and sense side, and a 4 pC kick at 1 us for the transient
+* and sense side
 Vprp outp fbp dc 0 ac 0
 Vprn outn fbn dc 0 ac 0
-Iprp 0 outp dc 0 ac 0 pulse(0 200u 1u 1n 1n 20n 1)
-Iprn 0 outn dc 0 ac 0 pulse(0 {kick_n} 1u 1n 1n 20n 1)
+Iprp 0 outp dc 0 ac 0
+Iprn 0 outn dc 0 ac 0
+
+* 4 pC kicks, antiphase at 0.2 us and in phase at 1.7 us
+* They have no amplitude until the transient, so that the operating point
+* of every ac, itself a transient (optran), never sees them.
+Ikdp 0 outp dc 0 pulse(0 0 0.2u 1n 1n 20n 1)
+Ikdn 0 outn dc 0 pulse(0 0 0.2u 1n 1n 20n 1)
+Ikcp 0 outp dc 0 pulse(0 0 1.7u 1n 1n 20n 1)
+Ikcn 0 outn dc 0 pulse(0 0 1.7u 1n 1n 20n 1)
 
 Xdut inp inn outp outn fbp fbn mode ibias vdd vddo 0 lednam_core
 
 .control
 set num_threads=1
-optran 0 0 0 100n 100u 0
 set wr_singlescale
 set wr_vecnames
-op
-wrdata op.txt v(outp) v(outn)
+
+* operating point
+* Every ac finds its own, so the first one's is kept and written. Gear
+* integration lets the start-up transient take 1 us steps: with the
+* trapezoidal rule the fast nodes would still ring at its end.
+option method=gear keepopinfo
+optran 0 0 0 1u 100u 0
 
 * differential: voltage then current injection
 alter @vprp[acmag] = 1
 alter @vprn[acmag] = 1
 alter @vprn[acphase] = 180
 ac dec 40 1k 1g
+setplot op1
+let load = @clp[capacitance]
+wrdata op.txt v(outp) v(outn) load
+setplot ac1
 let v1p = v(outp)
 let v1n = v(outn)
 let i1p = i(vprp)
@@ -89,13 +103,19 @@ let i2p = i(vprp)
 let i2n = i(vprn)
 wrdata loop_cm.txt v1p v1n i1p i1n v2p v2n i2p i2n
 
-* kicks: antiphase, then in phase
-save v(outp) v(outn)
-tran 1n 4u 0 1n
-wrdata kick_dm.txt v(outp) v(outn)
-alterparam kick_n=200u
-reset
-tran 1n 4u 0 1n
-wrdata kick_cm.txt v(outp) v(outn)
+* kicks, at the largest load only
+* The transient's own operating point sees them too, early in its 100 us.
+* Its trapezoidal start-up leaves a few hundredths of a millivolt on the
+* outputs, under 0.5 % of a kick.
+if op1.load > 1.5e-10
+  alter @ikdp[pulse] = [ 0 200u 0.2u 1n 1n 20n 1 ]
+  alter @ikdn[pulse] = [ 0 -200u 0.2u 1n 1n 20n 1 ]
+  alter @ikcp[pulse] = [ 0 200u 1.7u 1n 1n 20n 1 ]
+  alter @ikcn[pulse] = [ 0 200u 1.7u 1n 1n 20n 1 ]
+  option method=trap
+  save v(outp) v(outn)
+  tran 5n 3.2u 0 5n
+  wrdata kick.txt v(outp) v(outn)
+end
 .endc
 .end

@@ -25,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 optran 0 0 0 100n 100u 0
 save v(outp) v(outn) i(vdd) i(vddo)
-tran 20n 20u 0 20n
+tran 100n 10u 0 100n
 wrdata power.txt v(outp) v(outn) i(vdd) i(vddo)
 .endc
 .end

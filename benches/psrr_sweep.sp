@@ -24,16 +24,20 @@ Cln outn 0 100p
 Xdut inp inn outp outn mode ibias vdd vddo 0 lednam
 
 * run length and step
-* 30 us settle, as in psrr_1m, before four periods. The step is 1/200 of a
-* period and at most 20 ns, which gives psrr's and psrr_1m's steps.
-.csparam tstop={30e-6+4/f0}
-.csparam tstep={min(5e-3/f0,20e-9)}
+* The settle is 1.2 periods and at least 4 us before four analysed periods,
+* and the step 1/100 of a period and at most 100 ns, which gives psrr's and
+* psrr_1m's runs at 100 kHz and 1 MHz.
+.csparam tstop={max(4e-6,1.2/f0)+4/f0}
+.csparam tstep={min(1e-2/f0,100e-9)}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 100n 100u 0
+
+* operating point, as in psrr
+optran 1 1 0 100n 100u 0
+
 save v(outp) v(outn) v(vdd)
 tran $&tstep $&tstop 0 $&tstep
 wrdata psrr.txt v(outp) v(outn) v(vdd)

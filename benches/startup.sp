@@ -37,16 +37,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20n 90u 0 20n uic
+tran 50n 80u 0 50n uic
 wrdata startup_ramp.txt v(outp) v(outn)
 alterparam held=1
 reset
-tran 20n 90u 0 20n uic
+tran 50n 80u 0 50n uic
 wrdata startup_held.txt v(outp) v(outn)
 alterparam held=0
 alterparam late=1
 reset
-tran 20n 90u 0 20n uic
+tran 50n 80u 0 50n uic
 wrdata startup_late.txt v(outp) v(outn)
 .endc
 .end

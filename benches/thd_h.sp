@@ -25,9 +25,15 @@ Xdut inp inn outp outn mode ibias vdd vddo 0 lednam
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point
+* The floor bench runs this deck on the schematic, where gmin stepping
+* fails, so the transient operating point stays.
 optran 0 0 0 100n 100u 0
+
+* 4 us settle, then the four analysed periods
 save v(outp) v(outn) v(inp) v(inn)
-tran 5n 60u 0 5n
+tran 10n 44u 0 10n
 wrdata thd.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

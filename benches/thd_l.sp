@@ -23,9 +23,14 @@ Xdut inp inn outp outn mode ibias vdd vddo 0 lednam
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point
+* Gmin stepping fails in range L at ff_hot_low, so the transient stays.
 optran 0 0 0 100n 100u 0
+
+* 10 us settle, then the two analysed periods
 save v(outp) v(outn) v(inp) v(inn)
-tran 20n 400u 0 20n
+tran 100n 210u 0 100n
 wrdata thd.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

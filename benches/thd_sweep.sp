@@ -24,12 +24,12 @@ Cln outn 0 {range_h*100e-12}
 Xdut inp inn outp outn mode ibias vdd vddo 0 lednam
 
 * run length and step
-* At least 20 us and two periods settle before the analysed periods. The step
-* is 1/2000 of a period and at most 20 ns, which gives thd_h's and thd_l's
-* runs at 100 kHz and 10 kHz. The expressions hold no spaces, because
+* At least 4 us and a tenth of a period settle before the analysed periods.
+* The step is 1/1000 of a period and at most 100 ns, which gives thd_h's and
+* thd_l's runs at 100 kHz and 10 kHz. The expressions hold no spaces, because
 * signoff only sees that the deck uses periods in an unbroken one.
-.csparam tstop={max(20e-6,2/f0)+periods/f0}
-.csparam tstep={min(0.5e-3/f0,20e-9)}
+.csparam tstop={max(4e-6,0.1/f0)+periods/f0}
+.csparam tstep={min(1e-3/f0,100e-9)}
 
 .control
 set num_threads=1

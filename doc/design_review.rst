@@ -234,3 +234,152 @@ The cases that held: Iq over the corners and under mismatch (worst
 the headroom of the class-AB pair at a 10 mA peak (0.92 V across Mabp at
 tt, 0.35 V of gate bias against 0.14 V of saturation for Msp at ss_cold
 and 3.0 V), and THD in both ranges.
+
+Review of the drawn driver
+--------------------------
+
+The drawn driver was read as netlists, layout and waveforms, and its main
+figures were measured again by other methods. The layout cases found in the
+same review (L1 to L6) belong to the redraw of the core and are not listed
+here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The pole bench fitted a four-node half circuit and folded c3 and gn
+       into its admittances. It missed a second pair near 80 MHz, and its
+       fit error at 10 MHz was 10 to 26 %.
+     - serious
+     - The poles bench now fits the outer return ratio of the whole driver,
+       opened for AC only at Rf with Tian's probe, as a rational function
+       whose order is set by its error (1e-6). Pairs count as 1, doublets
+       are printed and not ranked. At tt in range H it agrees with a plain
+       break of the outer loop within 0.8 % and 0.4 degrees. The stage fits
+       remain as a diagnostic outside CI (``make pole-stages``).
+     - pole_ratio, every corner, both ranges; ``tests/test_ratfit.py``;
+       ``doc/failures.rst``, Pole spacing
+   * - U2
+     - ff_hot_low, range H, 200 pF: the drains' return ratio crosses
+       -180 degrees at 2.37 MHz with +9.2 dB, and a 2.5 times overdrive
+       recovers with a second clipping and ringing.
+     - serious
+     - Not fixed. The crossing gain of the drains' return ratio and of each
+       Miller loop opened alone is now printed, and an overload bench
+       decides large-signal recovery. Both crossing rows are missed and
+       stand in ``signoff/pending`` with their figures and analysis.
+     - loop_crossing, miller_crossing, overload_recovery,
+       overload_second_clips; ``tests/test_loop.py``,
+       ``tests/test_miller.py``, ``tests/test_overload.py``
+   * - U3
+     - Sizing alone does not space the poles: a search reached 2 in range H
+       at four corners only with fT near 1.2 to 1.9 MHz and more power.
+     - serious
+     - Three attempts on the exact bench, each with a redesign step of the
+       plan. Each lost a binding row (pm_cm or thd_h), so none was kept,
+       and pole_ratio stays open with the analysis.
+     - ``doc/failures.rst``, Pole spacing; pole_ratio in
+       ``signoff/pending``
+   * - U4
+     - The loop bench's kick was said to disturb its operating point (outp
+       62 uV off, pm_diff 57.67 against 58.37 degrees).
+     - minor
+     - The kicks now have zero amplitude through every operating point and
+       are set only before the transient. With the kick zeroed the old deck
+       reads exactly what it read before, so the 0.7 degrees came from
+       running the deck in plain ngspice without signoff's hsa
+       compatibility mode, not from the kick.
+     - loop bench; AC results identical with the kick sources removed
+       (ff_hot_low, range H, 200 pF, 57.664 degrees both ways)
+   * - U5
+     - At ss_hot the class-AB pair switches over completely: Mabp and Mabn
+       are each below 1 uA for about a third of the period, and the odd
+       harmonics decay slowly.
+     - minor
+     - Not fixed. The output devices keep their floor (output_floor_mc).
+       The third pole-spacing attempt showed that this handover sets THD
+       once the mid-band loop gain is lowered, so a floor on the pair's
+       current comes first in the next redesign.
+     - output_floor_mc, thd_h; ``doc/failures.rst``, Pole spacing
+   * - U6
+     - iq_mc has 0.6 points to spare, and the references' 13 um fingers
+       cannot be one unit with the output devices' 10 um fingers.
+     - minor
+     - Not fixed here. Mp and Mn become 46 fingers of 13 um with the
+       references drawn from the same finger when the output stage is
+       redrawn, because the present layout fixes its row heights for
+       10 um fingers.
+     - iq_mc, every corner and sample; ``make mismatch`` (200 samples)
+
+Review of the stability plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A lower fT breaks thd_h: THD in range H rises about 18 dB an octave,
+       so 1.9 MHz gives about -56 dBc at ss_hot.
+     - serious
+     - The first attempt degenerated stage 1 (tail doubled, 10 kohm per
+       source, gm1 near 60 uS). At fT 1.0 MHz (ss_hot) THD read
+       -64.1 dBc, and the third attempt at 0.74 MHz -57.4 dBc, where the
+       class-AB handover, not stage 1, set the spectrum.
+     - thd_h; ``doc/failures.rst``, Pole spacing
+   * - W2
+     - A lower fT breaks psrr_h_mc, because the CMFB-sink path grows as
+       1/fT.
+     - serious
+     - The first attempt degenerated the CMFB sinks (60 kohm a unit). Four
+       samples at ss_hot read 58.0 to 58.2 dB in every attempt against
+       63.8 dB on the kept circuit, so the degeneration did not make up
+       for the lower fT.
+     - psrr_h_mc; ``doc/failures.rst``, Pole spacing
+   * - W3
+     - The conditional-stability flag was planned on the outer loop, which
+       reads clear while the drains' return ratio crosses.
+     - serious
+     - The flag is on the drains' return ratio (extracted) and on each
+       Miller loop opened alone (schematic, ``benches/core_probed.spice``),
+       at 0 to 200 pF and every corner. The drains' row cannot be met by a
+       nested Miller amplifier (``doc/failures.rst``, Conditional
+       crossings), so the least gain drop to a crossing is printed beside
+       it.
+     - loop_crossing, miller_crossing, overload rows
+   * - W4
+     - More gm3 raises f3 most at ff_cold, and more Iq pulls the gn and c3
+       pairs down.
+     - serious
+     - The attempts ran every corner on the whole driver. At ff_cold the
+       second attempt kept all poles real with ratio 2.0007, set by two
+       real poles at 28 and 56 MHz. gm3 biased to track the output gm was
+       not tried.
+     - pole_ratio at ff_cold; ``doc/failures.rst``, Pole spacing
+   * - W5
+     - The open range L capacitors add pole-zero pairs that a fine fit
+       would rank as poles.
+     - serious
+     - A pole with a zero within 10 % is a doublet, printed and not ranked,
+       and a pole whose own term stays under 2 % of T is minor.
+     - ``tests/test_ratfit.py`` (known doublet, pair, wrong order); the
+       doublets printed by the poles bench
+   * - W, minor
+     - Opening the outer loop by holding Rf's far end moves Rf's current
+       off the output stage. Range L cannot carry 2.5 times full scale at
+       100 kHz. Mp and Mn need 46 fingers of 13 um for a one-unit ratio.
+     - minor
+     - Tian's probe at the far end of Rf keeps the closed loop's DC point.
+       The overload bench runs range L at 10 kHz. The fingers are U6.
+     - poles bench; overload bench; U6

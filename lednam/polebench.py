@@ -1,4 +1,11 @@
-"""Pole spacing of the driver from block simulations of its stages."""
+"""Pole spacing of the driver from block simulations of its stages.
+
+A diagnostic that names the stage of each pole, run outside CI as the bench
+pole_stages of benches/pole_stages.toml (make pole-stages). Its four-node
+half circuit folds the cascode source c3 and the Mn gate gn into its fit,
+so the locked figure pole_ratio comes from the whole driver instead, in
+benches/poles.sp and lednam.ratfit. The model bench builds on its decks.
+"""
 
 import os
 import re

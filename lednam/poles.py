@@ -187,10 +187,17 @@ def unity(circuit, points_per_decade=200):
 
 
 def spacing(magnitudes, unity_hz):
-    """Least of f2/fT, f3/f2 and f4/f3 for the pole magnitudes f1 to f4."""
-    if len(magnitudes) != 4:
-        raise DataError(f"the spacing needs 4 poles, not {len(magnitudes)}")
-    return float(min(magnitudes[1] / unity_hz, magnitudes[2] / magnitudes[1], magnitudes[3] / magnitudes[2]))
+    """Least of f2/fT and each f(k+1)/f(k) over the pole magnitudes f1, f2, ...
+
+    The magnitudes are taken in order of size, so f1 is the dominant pole,
+    which enters no ratio. A complex pair enters twice, so it gives 1.
+    """
+    ordered = np.sort(np.asarray(magnitudes, dtype=float))
+    if len(ordered) < 2:
+        raise DataError(f"the spacing needs the dominant pole and one more, not {len(ordered)} poles")
+    if not np.all(np.isfinite(ordered)) or ordered[0] < 0 or not unity_hz > 0:
+        raise DataError("pole magnitudes and the unity frequency must be finite and positive")
+    return float(np.min(np.concatenate([[ordered[1] / unity_hz], ordered[2:] / ordered[1:-1]])))
 
 
 def summary(circuit, points_per_decade=200, unity_hz=None):

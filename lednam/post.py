@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import bench_io, iq, loop, settle, spectrum, wave
+from . import bench_io, iq, loop, overload, settle, spectrum, wave
 from .bench_io import emit
 from .wave import DataError
 
@@ -171,6 +171,27 @@ def startup(args, bench):
     return [("settle_us", 1e6 * worst)]
 
 
+def overload_recovery(args, bench):
+    f0 = args.f0_h if bench_io.range_h() else args.f0_l
+    names = ["v(outp)", "v(outn)", "v(inp_s)", "v(inn_s)"]
+    data, t, differential, common = _outputs(bench.path("overload.txt"), names[2:])
+    bench.check_common_mode(common[0], "at the operating point")
+    point = wave.read(bench.path("ac.txt"), names, scale="frequency", min_rows=1)
+    closed_loop = overload.gain(point["frequency"], point["v(outp)"] - point["v(outn)"],
+                                point["v(inp_s)"] - point["v(inn_s)"], f0)
+
+    # the first clipping, at a quarter period, has passed by half a period
+    result = overload.analyse(t, differential, data["v(inp_s)"] - data["v(inn_s)"], f0, closed_loop, 0.5 / f0)
+    clipped = [clipping for clipping in result.clippings if np.isfinite(clipping.level)]
+    figures = [("recovery_us", 1e6 * result.worst), ("second_clips", result.second_clips),
+               ("clippings", len(clipped))]
+    figures += [(f"recovery_{number}_us", 1e6 * clipping.recovery)
+                for number, clipping in enumerate(result.clippings, 1)]
+    if clipped:
+        figures.append(("clip_level_v", min(clipping.level for clipping in clipped)))
+    return figures + [("linear_peak_v", result.linear_peak)]
+
+
 def return_ratio(path, mode):
     """Frequencies and return ratio of one loop ("dm" or "cm") from its probe record."""
     data = wave.read(path, LOOP_NAMES, scale="frequency")
@@ -180,40 +201,114 @@ def return_ratio(path, mode):
     return data["frequency"], loop.balanced_ratio(mode, *(data[column] for column in LOOP_NAMES))
 
 
+def _crossing_figures(name, crossing):
+    """Figures of one conditional-gain reading, with a note on stderr when no crossing lies below unity."""
+    if not crossing.below:
+        what = ("the largest gain at a crossing above it, minus the gain margin" if crossing.crossings
+                else f"{loop.NO_CROSSING_DB:g} dB, because T never crosses -180 degrees in the sweep")
+        print(f"lednam.post: {name}: no -180 degree crossing below the last unity crossing, "
+              f"so cross_gain_{name}_db is {what}", file=sys.stderr)
+    return [(f"cross_gain_{name}_db", crossing.gain_db), (f"cross_count_{name}", crossing.below),
+            (f"cross_least_{name}_db", crossing.least_db)]
+
+
 def loop_gain(args, bench):
-    op = wave.read_op(bench.path("op.txt"), ["v(outp)", "v(outn)"])
+    op = wave.read_op(bench.path("op.txt"), ["v(outp)", "v(outn)", "load"])
     bench.check_common_mode((op["v(outp)"] + op["v(outn)"]) / 2, "at the operating point")
 
     margins = {}
+    crossings = {}
     for mode in ("dm", "cm"):
         path = bench.path(f"loop_{mode}.txt")
         f, ratio = return_ratio(path, mode)
         try:
             margins[mode] = loop.phase_margin(f, ratio)
+            crossings[mode] = loop.conditional_gain(f, ratio)
         except DataError as error:
             raise DataError(f"{path.name}: {error}") from None
 
-    # The margin reads the distance to -1, so the kick decides stability.
-    rings = {}
-    for mode in ("dm", "cm"):
-        path = bench.path(f"kick_{mode}.txt")
-        _, t, differential, common = _outputs(path)
-        try:
-            rings[mode] = loop.ring_growth(t, differential if mode == "dm" else common, args.kick, args.span)
-        except DataError as error:
-            raise DataError(f"{path.name}: {error}") from None
-        if rings[mode] >= RING_LIMIT:
-            raise DataError(f"{path.name}: the ring at the end is {rings[mode]:.3g} of its first peak, "
-                            f"the {mode} loop does not settle")
-
-    return [
+    figures = [
         ("pm_diff_deg", margins["dm"].phase_deg),
         ("pm_cm_deg", margins["cm"].phase_deg),
         ("f_diff_hz", margins["dm"].frequency_hz),
         ("f_cm_hz", margins["cm"].frequency_hz),
-        ("ring_dm", rings["dm"]),
-        ("ring_cm", rings["cm"]),
     ]
+    for mode in ("dm", "cm"):
+        figures += _crossing_figures(mode, crossings[mode])
+    figures.append(("cross_gain_db", max(crossing.gain_db for crossing in crossings.values())))
+
+    # The margin reads the distance to -1, so the kick decides stability. It
+    # runs at one load a range: the encirclements of -1 cannot change between
+    # loads unless a margin falls to zero between them.
+    path = bench.path("kick.txt")
+    if abs(op["load"] - args.kick_load) > 1e-3 * args.kick_load:
+        if path.exists():
+            raise DataError(f"{path.name}: a kick at {op['load']:g} F, the kick is read at {args.kick_load:g} F")
+        return figures
+    if not args.kick_dm + 2 * args.span <= args.kick_cm:
+        raise DataError(f"the common-mode kick at {args.kick_cm:g} s leaves no room for the differential ring")
+    _, t, differential, common = _outputs(path)
+    for mode, signal, kick, inside in (("dm", differential, args.kick_dm, t <= args.kick_cm),
+                                       ("cm", common, args.kick_cm, t >= args.kick_cm)):
+        try:
+            ring = loop.ring_growth(t[inside], signal[inside], kick, args.span)
+        except DataError as error:
+            raise DataError(f"{path.name}, {mode}: {error}") from None
+        if ring >= RING_LIMIT:
+            raise DataError(f"{path.name}: the ring at the end is {ring:.3g} of its first peak, "
+                            f"the {mode} loop does not settle")
+        figures.append((f"ring_{mode}", ring))
+    return figures
+
+
+MILLER_NODES = {"c1": "o1", "c2": "o2", "c3": "c3", "c3x": "o3"}
+MILLER_LOOPS = {"c1": ("c1",), "c2": ("c2",), "c3": ("c3", "c3x")}
+
+
+def miller_ratio(bench, probes, mode):
+    """Frequencies and return ratio of one Miller loop, opened at every probe in probes, from its runs."""
+    columns = {side: ([f"v({MILLER_NODES[probe]}{side})" for probe in probes],
+                      [f"i(v{probe}{side})" for probe in probes]) for side in "pn"}
+    names = [name for side in "pn" for group in columns[side] for name in group]
+    frequency = None
+    runs = {side: ([], []) for side in "pn"}
+    for kind in "vi":
+        for probe in probes:
+            path = bench.path(f"{mode}_{kind}_{probe}.txt")
+            data = wave.read(path, names, scale="frequency")
+            for name in names:
+                if not np.iscomplexobj(data[name]):
+                    raise DataError(f"{path.name}: {name} is not complex")
+            if frequency is None:
+                frequency = data["frequency"]
+            elif data["frequency"].shape != frequency.shape or np.any(data["frequency"] != frequency):
+                raise DataError(f"{path.name}: frequencies differ from the first run")
+            for side in "pn":
+                voltages, currents = columns[side]
+                runs[side][0].append([data[name] for name in voltages])
+                runs[side][1].append([data[name] for name in currents])
+    (v_p, i_p), (v_n, i_n) = runs["p"], runs["n"]
+    return frequency, loop.balanced_probe_ratio(mode, v_p, v_n, i_p, i_n)
+
+
+def miller(args, bench):
+    op = wave.read_op(bench.path("op.txt"), ["v(outp)", "v(outn)"])
+    bench.check_common_mode((op["v(outp)"] + op["v(outn)"]) / 2, "at the operating point")
+
+    figures = []
+    worst = []
+    for name, probes in MILLER_LOOPS.items():
+        for mode in ("dm", "cm"):
+            f, ratio = miller_ratio(bench, probes, mode)
+            try:
+                margin = loop.phase_margin(f, ratio, ac_coupled=True)
+                crossing = loop.conditional_gain(f, ratio, ac_coupled=True)
+            except DataError as error:
+                raise DataError(f"{name} {mode}: {error}") from None
+            figures += [(f"pm_{name}_{mode}_deg", margin.phase_deg), (f"f_{name}_{mode}_hz", margin.frequency_hz)]
+            figures += _crossing_figures(f"{name}_{mode}", crossing)
+            worst.append(crossing.gain_db)
+    return figures + [("cross_gain_db", max(worst))]
 
 
 def _positive(text):
@@ -283,10 +378,21 @@ def _parser():
     command.add_argument("--case", type=_case, nargs="+", required=True, help="FILE:T0 per start-up case")
     command.set_defaults(handler=startup)
 
+    command = benches.add_parser("overload", help="recovery from clipping at 2.5 times full scale")
+    command.add_argument("--f0-h", type=_positive, required=True, help="tone frequency in range H (Hz)")
+    command.add_argument("--f0-l", type=_positive, required=True, help="tone frequency in range L (Hz)")
+    command.set_defaults(handler=overload_recovery)
+
     command = benches.add_parser("loop", help="differential and common-mode phase margins")
-    command.add_argument("--kick", type=_positive, required=True, help="time of the current kick (s)")
+    command.add_argument("--kick-dm", type=_positive, required=True, help="time of the antiphase kick (s)")
+    command.add_argument("--kick-cm", type=_positive, required=True, help="time of the in-phase kick (s)")
     command.add_argument("--span", type=_positive, required=True, help="window for the ring's peaks (s)")
+    command.add_argument("--kick-load", type=_positive, required=True,
+                         help="load per output at which the deck kicks (F)")
     command.set_defaults(handler=loop_gain)
+
+    command = benches.add_parser("miller", help="each Miller loop opened alone")
+    command.set_defaults(handler=miller)
     return parser
 
 

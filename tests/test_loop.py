@@ -6,6 +6,8 @@ import pytest
 from lednam import loop, wave
 from lednam.wave import DataError
 
+import probes
+
 CASES = Path(__file__).parent / "cases"
 LOOP_NAMES = ["v1p", "v1n", "i1p", "i1n", "v2p", "v2n", "i2p", "i2n"]
 
@@ -325,3 +327,169 @@ def test_outer_margin_raises_without_a_crossing():
     f = np.logspace(0, 6, 121)
     with pytest.raises(DataError, match="sweep ends"):
         loop.outer_margin(f, 1e6 / (1 + 1j * f / 1e3))
+
+
+# crossings of -180 degrees
+
+def shaped(gains_db, phases_deg):
+    # gain in dB and phase linear in log f between nodes on the grid, 80 points a decade
+    f = np.logspace(2, 7, 401)
+    gain = np.interp(np.log10(f), np.log10(NODES), gains_db)
+    phase = np.interp(np.log10(f), np.log10(NODES), phases_deg)
+    return f, 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+
+
+FALLING = [80, 60, 40, 20, -20, -60]
+
+
+@pytest.mark.parametrize("gains, phases, largest, least", [
+    # the larger crossing first: 53.3 dB at 10^3.33 Hz, then 11.1 dB at 10^5.22 Hz
+    (FALLING, [-90, -160, -220, -200, -110, -100], (10 ** (3 + 1 / 3), 60 - 20 / 3), (10 ** (5 + 2 / 9), 20 - 40 * 2 / 9)),
+    # the larger crossing second: 8.7 dB at 10^3.33 Hz, then 46.7 dB at 10^5.33 Hz
+    ([20, 6, 14, 60, 20, -60], [-100, -160, -220, -200, -140, -100], (10 ** (5 + 1 / 3), 60 - 40 / 3), (10 ** (3 + 1 / 3), 6 + 8 / 3)),
+])
+def test_conditional_crossings(gains, phases, largest, least):
+    crossing = loop.conditional_gain(*shaped(gains, phases))
+    assert crossing.below == 2
+    assert crossing.gain_db == pytest.approx(largest[1], abs=1e-6)
+    assert crossing.frequency_hz == pytest.approx(largest[0], rel=1e-6)
+    assert crossing.least_db == pytest.approx(least[1], abs=1e-6)
+
+
+def test_crossing_above_unity_gives_the_gain_margin():
+    # unity at 10^5.5 Hz, -180 degrees at 10^6.33 Hz with -33.3 dB
+    crossing = loop.conditional_gain(*shaped(FALLING, [-90, -120, -150, -160, -170, -200]))
+    assert crossing.below == 0
+    assert crossing.gain_db == pytest.approx(-20 - 40 / 3, abs=1e-6)
+    assert crossing.frequency_hz == pytest.approx(10 ** (6 + 1 / 3), rel=1e-6)
+    assert crossing.least_db == loop.NO_CROSSING_DB
+
+
+def test_crossing_at_low_gain_below_unity_is_not_conditional():
+    # the phase dips past -180 degrees only where |T| is below 1: -13.3 dB, then -4 dB
+    f, T = shaped([20, -10, -20, 4, -20, -60], [-90, -170, -200, -170, -120, -100])
+    crossing = loop.conditional_gain(f, T)
+    assert crossing.below == 2
+    assert crossing.gain_db == pytest.approx(-4, abs=1e-6)
+    assert crossing.frequency_hz == pytest.approx(10 ** (4 + 2 / 3), rel=1e-6)
+    assert crossing.least_db == loop.NO_CROSSING_DB
+
+
+def test_no_crossing_at_all():
+    f = np.logspace(0, 8, 321)
+    crossing = loop.conditional_gain(f, 1e4 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e6)))
+    assert crossing.gain_db == crossing.least_db == loop.NO_CROSSING_DB
+    assert crossing.below == 0 and crossing.crossings == ()
+    assert np.isnan(crossing.frequency_hz)
+
+
+def test_crossing_of_a_three_pole_loop():
+    # -180 degrees at sqrt(3) times the pole, where |T| = 100 / 8
+    f = np.logspace(0, 7, 701)
+    crossing = loop.conditional_gain(f, 100 / (1 + 1j * f / 1e3) ** 3)
+    assert crossing.frequency_hz == pytest.approx(np.sqrt(3) * 1e3, rel=1e-3)
+    assert crossing.gain_db == pytest.approx(20 * np.log10(100 / 8), abs=0.01)
+    assert crossing.below == 1
+
+
+@pytest.mark.parametrize("f, T, message", [
+    (np.logspace(2, 7, 401), np.where(np.arange(401) == 200, np.nan, 1.0), "non-finite"),
+    (np.logspace(2, 7, 401), np.ones(400), "matching"),
+    (np.logspace(7, 2, 401), np.ones(401), "increasing"),
+])
+def test_crossing_of_garbled_input_raises(f, T, message):
+    with pytest.raises(DataError, match=message):
+        loop.conditional_gain(f, T)
+
+
+# a Miller loop alone: no gain at low frequency
+
+MILLER_GAINS = [-60, -30, 10, 20, -10, -50]
+MILLER_PHASES = [90, 95, 120, 170, 200, 250]
+
+
+def test_miller_loop_margin_and_crossing():
+    f, T = shaped(MILLER_GAINS, MILLER_PHASES)
+    margin = loop.phase_margin(f, T, ac_coupled=True)
+
+    # up through unity at 10^3.75 Hz (113.75 degrees), down at 10^5.67 Hz (190 degrees)
+    assert np.array(margin.crossings) == pytest.approx(
+        np.array([(10 ** 3.75, 180 - 113.75), (10 ** (5 + 2 / 3), 10)]), rel=1e-9)
+    assert margin.phase_deg == pytest.approx(10, abs=1e-9)
+
+    crossing = loop.conditional_gain(f, T, ac_coupled=True)
+    assert crossing.gain_db == pytest.approx(10, abs=1e-6)
+    assert crossing.frequency_hz == pytest.approx(10 ** (5 + 1 / 3), rel=1e-6)
+
+
+def test_miller_loop_needs_its_reading():
+    f, T = shaped(MILLER_GAINS, MILLER_PHASES)
+    with pytest.raises(DataError, match="first point"):
+        loop.phase_margin(f, T)
+    with pytest.raises(DataError, match="start below unity"):
+        loop.phase_margin(*shaped([10, -30, 10, 20, -10, -50], MILLER_PHASES), ac_coupled=True)
+    with pytest.raises(DataError, match="never crosses"):
+        loop.phase_margin(*shaped([-60, -30, -10, -5, -10, -50], MILLER_PHASES), ac_coupled=True)
+
+
+# several probes at once
+
+def test_one_probe_is_tians_ratio():
+    a, b, c, d = 1e-3 + 2e-4j, 5e-2 - 1e-3j, 3e-5 + 1e-5j, 4e-4 + 3e-4j
+    v1, i1, v2, i2 = two_port_runs(a, b, c, d)
+    ratio = loop.probe_ratio(np.array([[[v1]], [[v2]]]), np.array([[[i1]], [[i2]]]))
+    assert ratio[0] == pytest.approx((b + c) / (a + d), rel=1e-12)
+
+    f = np.logspace(1, 6, 26)
+    single = single_runs(f, 1000.0)
+    v = np.array([[single[0]], [single[2]]])
+    i = np.array([[single[1]], [single[3]]])
+    assert loop.probe_ratio(v, i) == pytest.approx(loop.return_ratio(*single), rel=1e-9)
+
+
+def branches_toy():
+    f = np.logspace(3, 9, 121)
+    s = 2j * np.pi * f
+    shape = 1 / (1 + 1j * f / 3e6) ** 3
+    return probes.Branches(f, G_x=[2e-6, 4e-6], plate=[s * 2e-12, s * 3e-12],
+                           own=[2e-3 * shape, 1e-3 * shape], cross=[0.5e-3 * shape, 0.2e-3 * shape], G_out=1e-4)
+
+
+def test_four_probes_give_both_modes_at_once():
+    # the p and n probes of both branches, each driven alone: the product of the modes' return differences
+    toy = branches_toy()
+    v, i = probes.single_runs(toy.admittance([(0, 0), (1, 0), (0, 1), (1, 1)]))
+    expected = (1 + toy.expected("dm", [0, 1])) * (1 + toy.expected("cm", [0, 1])) - 1
+    assert loop.probe_ratio(v, i) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_balanced_pairs_of_probes(mode):
+    toy = branches_toy()
+    both = loop.balanced_probe_ratio(mode, *toy.modal_runs(mode, [0, 1]))
+    assert both == pytest.approx(toy.expected(mode, [0, 1]), rel=1e-6)
+
+    # the second branch carries part of the loop
+    first = loop.balanced_probe_ratio(mode, *toy.modal_runs(mode, [0]))
+    assert first == pytest.approx(toy.expected(mode, [0]), rel=1e-6)
+    assert np.max(np.abs(both / first - 1)) > 0.1
+
+
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_balanced_pair_is_the_balanced_ratio(mode):
+    f = np.logspace(2, 7, 21)
+    v1p, v1n, i1p, i1n, v2p, v2n, i2p, i2n = balanced_runs(f, mode)
+    ratio = loop.balanced_probe_ratio(mode, [[v1p], [v2p]], [[v1n], [v2n]], [[i1p], [i2p]], [[i1n], [i2n]])
+    assert ratio == pytest.approx(loop.balanced_ratio(mode, v1p, v1n, i1p, i1n, v2p, v2n, i2p, i2n), rel=1e-9)
+
+
+def test_probe_ratio_raises():
+    v = np.ones((4, 2, 5))
+    with pytest.raises(DataError, match="shaped"):
+        loop.probe_ratio(v, np.ones((4, 2, 6)))
+    with pytest.raises(DataError, match="shaped"):
+        loop.probe_ratio(np.ones((3, 2, 5)), np.ones((3, 2, 5)))
+    with pytest.raises(DataError, match="not independent"):
+        loop.probe_ratio(v, v)
+    with pytest.raises(ValueError, match="dm or cm"):
+        loop.balanced_probe_ratio("xm", v, v, v, v)

@@ -153,6 +153,22 @@ def test_spacing_takes_the_least_ratio(magnitudes, unity, expected):
     assert poles.spacing(magnitudes, unity) == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("magnitudes, unity, expected", [
+    ([1, 3e6], 2e6, 1.5),
+    ([1, 8e6, 12e6, 48e6, 60e6, 200e6], 2e6, 1.25),
+    ([60e6, 8e6, 1, 48e6, 12e6], 2e6, 1.25),
+])
+def test_spacing_of_any_number_of_poles_in_any_order(magnitudes, unity, expected):
+    assert poles.spacing(magnitudes, unity) == pytest.approx(expected)
+
+
+def test_spacing_needs_two_poles_and_a_unity_frequency():
+    with pytest.raises(DataError, match="one more"):
+        poles.spacing([1], 2e6)
+    with pytest.raises(DataError, match="positive"):
+        poles.spacing([1, 3e6], 0)
+
+
 def test_summary_with_an_outside_unity_frequency():
     circuit = nested()
     own = poles.summary(circuit)

@@ -10,6 +10,8 @@ import pytest
 from lednam import loop, post
 from wrdata import write
 
+import probes
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 US = 1e-6
@@ -268,54 +270,102 @@ def toy_margin(gain, shunt):
     return loop.phase_margin(f, ratio)
 
 
-LOOP = ["loop", "--kick", "1e-6", "--span", "0.5e-6"]
+LOOP = ["loop", "--kick-dm", "0.5e-6", "--kick-cm", "2.5e-6", "--span", "0.5e-6", "--kick-load", "2e-10"]
 
 
-def kick_files(folder, growth_dm=-4.0, growth_cm=-4.0):
-    t = np.linspace(0, 4e-6, 4001)
-    after = np.clip(t - 1e-6, 0, None)
+def loop_case(folder, load=2e-10, growth_dm=-4.0, growth_cm=-4.0):
+    for name in ("loop_dm.txt", "loop_cm.txt"):
+        shutil.copy(CASES / "toy_balanced" / name, folder)
+    write(folder / "op.txt", {"cm": [2.5], "v(outp)": [2.5], "v(outn)": [2.5], "load": [load]})
+    if load != 2e-10:
+        return
 
-    def ring(growth):
-        return np.where(t >= 1e-6, 0.02 * np.exp(growth * after / 1e-6) * np.sin(2 * np.pi * 20e6 * after), 0)
+    # one record: antiphase kick at 0.5 us, in-phase kick at 2.5 us
+    t = np.linspace(0, 4.5e-6, 4501)
 
-    for mode, growth in (("dm", growth_dm), ("cm", growth_cm)):
-        differential = ring(growth) if mode == "dm" else 0 * t
-        common = 2.5 + (ring(growth) if mode == "cm" else 0 * t)
-        write(folder / f"kick_{mode}.txt", {"time": t, "v(outp)": common + differential / 2,
-                                            "v(outn)": common - differential / 2})
+    def ring(growth, kick):
+        after = np.clip(t - kick, 0, None)
+        return np.where(t >= kick, 0.02 * np.exp(growth * after / 1e-6) * np.sin(2 * np.pi * 20e6 * after), 0)
+
+    differential = ring(growth_dm, 0.5e-6)
+    common = 2.5 + ring(growth_cm, 2.5e-6)
+    write(folder / "kick.txt", {"time": t, "v(outp)": common + differential / 2, "v(outn)": common - differential / 2})
 
 
 def test_loop(tmp_path, monkeypatch, capsys):
-    for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
-        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
-    kick_files(tmp_path)
+    loop_case(tmp_path)
     code, figures, _, err = run(monkeypatch, capsys, tmp_path, LOOP)
 
     differential = toy_margin(1000, 1 / (1 / 1e3 + 1 / 2e3 + 1 / 500))
     common = toy_margin(200, 1 / (1 / 1e3 + 1 / 2e3))
     assert code == 0, err
-    assert list(figures) == ["pm_diff_deg", "pm_cm_deg", "f_diff_hz", "f_cm_hz", "ring_dm", "ring_cm"]
-    assert figures["ring_dm"] == pytest.approx(np.exp(-4.0 * 2.5), rel=0.1)
+    assert list(figures) == ["pm_diff_deg", "pm_cm_deg", "f_diff_hz", "f_cm_hz",
+                             "cross_gain_dm_db", "cross_count_dm", "cross_least_dm_db",
+                             "cross_gain_cm_db", "cross_count_cm", "cross_least_cm_db",
+                             "cross_gain_db", "ring_dm", "ring_cm"]
+    # each ring is read 1.5 us after its kick, from the last 0.5 us before the next kick or the end
+    assert figures["ring_dm"] == pytest.approx(np.exp(-4.0 * 1.5), rel=0.1)
+    assert figures["ring_cm"] == pytest.approx(np.exp(-4.0 * 1.5), rel=0.1)
     assert figures["pm_diff_deg"] == pytest.approx(differential.phase_deg, abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(common.phase_deg, abs=0.5)
     assert figures["f_diff_hz"] == pytest.approx(differential.frequency_hz, rel=0.01)
     assert figures["f_cm_hz"] == pytest.approx(common.frequency_hz, rel=0.01)
     assert common.phase_deg - differential.phase_deg > 10
 
+    # two poles never reach -180 degrees, which is said
+    assert figures["cross_gain_db"] == figures["cross_gain_dm_db"] == loop.NO_CROSSING_DB
+    assert figures["cross_count_dm"] == figures["cross_count_cm"] == 0
+    assert err.count("never crosses -180 degrees") == 2
+
+
+def test_loop_without_a_kick_away_from_the_kick_load(tmp_path, monkeypatch, capsys):
+    loop_case(tmp_path, load=5e-11)
+    code, figures, _, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 0, err
+    assert "ring_dm" not in figures and "pm_diff_deg" in figures
+
+    # a kick where none is read means the deck and the post disagree
+    shutil.copy(tmp_path / "op.txt", tmp_path / "op_away.txt")
+    loop_case(tmp_path)
+    shutil.copy(tmp_path / "op_away.txt", tmp_path / "op.txt")
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 1 and out == "" and "kick.txt" in err
+
+
+@pytest.mark.parametrize("cross, worst", [(0.3e-3, "cm"), (-0.3e-3, "dm")])
+def test_loop_crossing_figures(tmp_path, monkeypatch, capsys, cross, worst):
+    # three poles: both modes cross -180 degrees above unity, with unequal gains
+    f = np.logspace(3, 9, 241)
+    shape = 1 / (1 + 1j * f / 1e5) ** 3
+    toy = probes.Branches(f, G_x=[1e-5], plate=[np.full(f.shape, 1e-5, complex)], own=[1e-3 * shape],
+                          cross=[cross * shape], G_out=1e-6)
+    for mode in ("dm", "cm"):
+        v_p, v_n, i_p, i_n = toy.modal_runs(mode, [0])
+        names = dict(zip(post.LOOP_NAMES, [v_p[0, 0], v_n[0, 0], i_p[0, 0], i_n[0, 0],
+                                      v_p[1, 0], v_n[1, 0], i_p[1, 0], i_n[1, 0]]))
+        write(tmp_path / f"loop_{mode}.txt", {"frequency": f, **names}, digits=12)
+    write(tmp_path / "op.txt", {"cm": [2.5], "v(outp)": [2.5], "v(outn)": [2.5], "load": [0.0]})
+    code, figures, _, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 0, err
+
+    for mode in ("dm", "cm"):
+        crossing = loop.conditional_gain(f, toy.expected(mode, [0]))
+        assert crossing.below == 1 and crossing.gain_db > 10
+        assert figures[f"cross_gain_{mode}_db"] == pytest.approx(crossing.gain_db, abs=1e-3)
+        assert figures[f"cross_least_{mode}_db"] == pytest.approx(crossing.least_db, abs=1e-3)
+    assert figures["cross_gain_db"] == figures[f"cross_gain_{worst}_db"]
+    assert figures["cross_gain_dm_db"] != figures["cross_gain_cm_db"]
+
 
 @pytest.mark.parametrize("growth_dm, growth_cm, mode", [(-4.0, 0.3, "cm"), (0.3, -4.0, "dm")])
 def test_loop_that_does_not_settle_fails(tmp_path, monkeypatch, capsys, growth_dm, growth_cm, mode):
-    for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
-        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
-    kick_files(tmp_path, growth_dm, growth_cm)
+    loop_case(tmp_path, growth_dm=growth_dm, growth_cm=growth_cm)
     code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
     assert code == 1 and out == "" and f"the {mode} loop does not settle" in err
 
 
 def test_loop_failures(tmp_path, monkeypatch, capsys):
-    for name in ("loop_dm.txt", "loop_cm.txt", "op.txt"):
-        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
-    kick_files(tmp_path)
+    loop_case(tmp_path)
 
     code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP, vdd="4.5")
     assert code == 1 and out == "" and "2.5000 V" in err
@@ -329,11 +379,21 @@ def test_loop_failures(tmp_path, monkeypatch, capsys):
     code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
     assert code == 1 and out == "" and "not found" in err
 
-    for name in ("loop_dm.txt", "loop_cm.txt"):
-        shutil.copy(CASES / "toy_balanced" / name, tmp_path)
-    (tmp_path / "kick_dm.txt").unlink()
+    loop_case(tmp_path)
+    (tmp_path / "kick.txt").unlink()
     code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
-    assert code == 1 and out == "" and "kick_dm.txt" in err
+    assert code == 1 and out == "" and "kick.txt" in err
+
+    # the load the deck ran at must be in its operating point
+    loop_case(tmp_path)
+    write(tmp_path / "op.txt", {"cm": [2.5], "v(outp)": [2.5], "v(outn)": [2.5]})
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, LOOP)
+    assert code == 1 and out == "" and "load" in err
+
+    # kicks too close together
+    loop_case(tmp_path)
+    code, _, out, err = run(monkeypatch, capsys, tmp_path, [*LOOP[:4], "1.0e-6", *LOOP[5:]])
+    assert code == 1 and out == "" and "no room" in err
 
 
 # inputs that cannot be measured

@@ -40,15 +40,20 @@ make
 make check
 ```
 
-`make` installs the measurement package with numpy and matplotlib
-(`pip install -e '.[plots]'`), draws the core (`make layout`, a Magic script
-into `build/layout`) and runs the main benches once at the typical corner
-without mismatch (`signoff sim ... --corner tt --samples 0`). It prints their
-table and fails when a row of it is missed. The poles bench then runs in a
-call of its own, whose table is printed as well, and its status does not
-fail `make`, because pole_ratio stands in `signoff/pending`. `make check`
-also installs pytest (the `test` extra), runs the unit tests, prints the
-open items of `signoff/pending`, and then runs
+`make` first makes a virtual environment in the checkout (`.venv`, from the
+first `python3` on the path, or `BASE_PYTHON`), because a system Python such
+as Debian's refuses pip installs (PEP 668). It installs the measurement
+package into it with numpy and matplotlib (`pip install -e '.[plots]'`),
+and every target then runs `.venv/bin` first on the path, so the benches'
+post scripts that signoff starts as `python3` use it too. It then draws the
+core (`make layout`, a Magic script into `build/layout`) and runs the main
+benches once at the typical corner without mismatch (`signoff sim ...
+--corner tt --samples 0`). It prints their table and fails when a row of it
+is missed. The poles bench then runs in a call of its own, whose table is
+printed as well, and its status does not fail `make`, because pole_ratio
+stands in `signoff/pending`. `make check` also installs pytest (the `test`
+extra) into `.venv`, runs the unit tests, prints the open items of
+`signoff/pending`, and then runs
 `signoff run signoff/lednam_core.toml` (DRC, LVS and extraction of the drawn
 core, with THD on its extraction) and `signoff run signoff/lednam.toml`, the
 whole sign-off at every corner with the mismatch samples, which judges
