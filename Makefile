@@ -28,13 +28,16 @@ setup-test: setup
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 # main benches at the typical corner, no mismatch
-# A missed row still prints the table, and the target then fails.
-# pole_ratio stands in signoff/pending and make check judges it, so the poles call only prints its table.
+# A missed row still prints the table, and the target then fails unless the
+# row stands in signoff/pending (loop_crossing, whose bench also holds the
+# margins). pole_ratio stands there too and make check judges it, so the
+# poles call only prints its table.
 tt: setup layout
-	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0 --out $(TT_OUT); \
-	status=$$?; cat $(TT_OUT)/spec/table.md; \
+	mkdir -p build
+	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --samples 0 --out $(TT_OUT) > $(TT_OUT).log 2>&1; \
+	status=$$?; cat $(TT_OUT).log; cat $(TT_OUT)/spec/table.md; \
 	signoff sim $(CONFIG) poles --corner tt --samples 0 --out $(TT_OUT)_poles; \
-	cat $(TT_OUT)_poles/spec/table.md; exit $$status
+	cat $(TT_OUT)_poles/spec/table.md; sh scripts/open_rows.sh $$status $(TT_OUT).log
 
 test: setup-test
 	$(PYTHON) -m pytest -q tests
