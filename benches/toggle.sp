@@ -37,7 +37,7 @@ set wr_vecnames
 optran 1 1 0 100n 100u 0
 
 save v(outp) v(outn)
-tran 20n 120u 0 20n
+tran 50n 120u 0 50n
 wrdata toggle.txt v(outp) v(outn)
 .endc
 .end

@@ -55,11 +55,12 @@ class Margin:
     crossings: tuple
 
 
-def _checked(f, T):
+def checked_response(f, T, least=3):
+    """f and T as float and complex vectors, after checks that fail on a garbled sweep."""
     f = np.asarray(f, dtype=float)
     T = np.asarray(T, dtype=complex)
-    if f.ndim != 1 or f.shape != T.shape or len(f) < 3:
-        raise DataError("frequency and return ratio must be matching vectors of 3 or more points")
+    if f.ndim != 1 or f.shape != T.shape or len(f) < least:
+        raise DataError(f"frequency and return ratio must be matching vectors of {least} or more points")
     if np.any(f <= 0) or np.any(np.diff(f) <= 0):
         raise DataError("frequencies must be positive and increasing")
     if not np.all(np.isfinite(T)) or np.any(T == 0):
@@ -74,7 +75,7 @@ def _crossings(f, T, ac_coupled=False):
     itself, has no gain at low frequency: with ac_coupled its first point
     must lie below unity, and it must cross at least once.
     """
-    f, T = _checked(f, T)
+    f, T = checked_response(f, T)
     magnitude = np.log(np.abs(T))
     phase = np.degrees(np.unwrap(np.angle(T)))
 
@@ -150,7 +151,7 @@ class Crossing:
 
 def negative_crossings(f, T):
     """(frequency, gain in dB) wherever T crosses the negative real axis, interpolated in log f."""
-    f, T = _checked(f, T)
+    f, T = checked_response(f, T)
     angle = np.angle(-T)
     gain = np.log(np.abs(T))
     logf = np.log(f)

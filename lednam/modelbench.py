@@ -454,7 +454,7 @@ def tone_deck(setup, includes, dut, f0, amplitude, range_h, record, osdi):
     text = text.replace("Clp outp 0 100p", "Clp outp 0 {range_h*100p}")
     text = text.replace("Cln outn 0 100p", "Cln outn 0 {range_h*100p}")
     periods, settle = record
-    step = min(5e-9, 1 / (f0 * 400))
+    step = min(100e-9, 1e-3 / f0)
     stop = settle + periods / f0
     text = re.sub(r"^tran .*$", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, flags=re.M)
     if f"{f0:.6g}" not in text or "tran " not in text:
@@ -548,7 +548,7 @@ def main(argv=None):
         setup = environment(range_h=True)
         extract(setup)
         margin = model_margin(setup, setup.folder)
-        record = (args.periods, 60e-6 - args.periods / args.f0)
+        record = (args.periods, max(4e-6, 0.1 / args.f0))
         amplitude = 0.505
         transistors = run_tone(setup.folder, "tone_transistors",
                                tone_deck(setup, transistor_includes(setup), "lednam",

@@ -195,21 +195,9 @@ class RationalFit:
         return np.array(result)
 
 
-def _check_response(f, H):
-    f = np.asarray(f, dtype=float)
-    H = np.asarray(H, dtype=complex)
-    if f.ndim != 1 or f.shape != H.shape or len(f) < 8:
-        raise DataError("frequency and response must be matching vectors of 8 or more points")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise DataError("frequencies must be positive and increasing")
-    if not np.all(np.isfinite(H)) or np.any(H == 0):
-        raise DataError("the response has zero or non-finite points")
-    return f, H
-
-
 def vector_fit(f, H, order, iterations=ITERATIONS):
     """Fit H at the frequencies f (Hz) with order poles, weighted for relative error."""
-    f, H = _check_response(f, H)
+    f, H = loop.checked_response(f, H, 8)
     if order < 1 or order + 1 > len(f):
         raise DataError(f"order {order} does not suit {len(f)} points")
     s = 2j * np.pi * f / W_SCALE
