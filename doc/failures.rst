@@ -353,6 +353,18 @@ range H, 0 pF, C2 loop, common mode). These loops are closed inside the
 outer loop in normal operation, and the phase-margin rows read at the
 drains are met.
 
+The overload bench shows what the crossings mean at large signal. It drives
+2.5 times full scale, 100 kHz in range H and 10 kHz in range L, and reads
+the recovery to within 1 % of the linear waveform's peak after each
+clipping (``signoff run``, extracted, 2026-12-23). At tt, at ff_cold and in
+range L the output stays within the band without clipping, because the
+2.5 V peak still fits between the rails. At 3.0 V in range H it clips below
+the linear peak, stays clipped past the end of the overdrive, then one
+output jumps (0.35 V to 1.13 V in 75 ns at ff_hot_low), clips again and
+rings. Recovery takes up to 2.72 us (ss_hot) against the row's 2 us, with
+8 to 10 further excursions out of the band. Both overload rows stand in
+``signoff/pending``.
+
 Common-mode margin at fast, hot and low supply
 ----------------------------------------------
 

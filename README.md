@@ -100,14 +100,17 @@ The figures below are from one `signoff run` of each configuration, as
 simulates the drawn core, extracted with its capacitance (`parasitics =
 "c"`), over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
 (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot_low (ff, 3.0 V, 85 C, low
-passives). The benches that read output-device currents (iq, floor) and the
-pole bench run on the schematic, because an extraction renumbers its
-devices, and the specification sets the Iq row on the schematic. The
+passives). The benches that read output-device currents (iq, floor) run on
+the schematic, because an extraction renumbers its devices, and the
+specification sets the Iq row on the schematic. The poles and miller
+benches run on the schematic too, because they open loops inside the core,
+which the drawn cell has no pins for. The
 mismatch rows take 16 fixed-seed samples a corner, at the four locked
 corners or, for the project's own rows, at all five.
 `signoff run signoff/lednam_core.toml` ends SIGNOFF PASS and
-`signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio
-open. The model bench fits the model to the schematic blocks, and compares
+`signoff run signoff/lednam.toml` ends SIGNOFF OPEN, with pole_ratio and
+four of the project's own rows open (loop_crossing, miller_crossing,
+overload_recovery and overload_second_clips). The model bench fits the model to the schematic blocks, and compares
 it with the extracted core.
 
 | Row | Limit | At tt | Worst over the corners | Where | Netlist | Status |
@@ -121,12 +124,16 @@ it with the extracted core.
 | iq_mc: the same, 16 samples a corner | within 30 % | -16.2 to +16.9 % | +29.4 % | ff_cold, range L, sample 10 | schematic | met |
 | power_h: quiescent power, range H, 3.3 V | at most 20 mW | 12.16 mW | | tt only | extracted | met |
 | power_l: quiescent power, range L, 3.3 V | at most 6 mW | 3.45 mW | | tt only | extracted | met |
-| mode_settle: settling after a mode toggle, both ways | at most 20 us | 2.6 us | 3.4 us | ss_hot | extracted | met |
+| mode_settle: settling after a mode toggle, both ways | at most 20 us | 2.7 us | 3.4 us | ss_hot | extracted | met |
 | startup: settling after power-up, three cases | at most 50 us | 34.8 us | 42.6 us | ss_hot, range L | extracted | met |
 | main_tt and main: gain against 0 dB, range H, 100 kHz | within 0.3 dB | -0.007 dB | -0.010 dB | ss_hot | extracted | met |
 | idle_common_mode_mc (own row): output common mode at idle | within 50 mV of vdd/2 | -26.3 to +25.1 mV | -34.6 mV | ss_cold, range H, sample 15 | schematic | met |
 | output_floor_mc (own row): least Mp and Mn current over the thd_h tone | at least 0.3 mA | 0.437 mA | 0.321 mA | ss_cold, sample 5 | schematic | met |
-| pole_ratio: least spacing of the fitted poles, 100 pF | at least 2 | 1 | 1 | every corner, both ranges | schematic | open |
+| pole_ratio: least spacing of the exact poles of the whole driver, 100 pF | at least 2 | 1 | 1 | every corner, both ranges | schematic | open |
+| loop_crossing (own row): largest gain of the drains' return ratio at a -180 degree crossing | at most 0 dB | 119.3 dB | 132.3 dB | ff_cold, range H, 200 pF | extracted | open |
+| miller_crossing (own row): the same for each Miller loop opened alone | at most 0 dB | 21.0 dB | 22.6 dB | ss_cold, range H, 50 pF | schematic | open |
+| overload_recovery (own row): recovery to 1 % after clipping at 2.5 times full scale | at most 2 us | 0 us (no clipping) | 2.72 us | ss_hot, range H, 0 pF | extracted | open |
+| overload_second_clips (own row): further excursions after each clipping | 0 | 0 | 10 | ff_hot_low, range H, 0 pF | extracted | open |
 | model_agree: model THD against the transistors, thd_h condition | within 4 dB | 1.10 dB | 1.49 dB | ss_hot | model against extracted | met |
 | model_margin (own row): outer-loop margin of the model, range H, 100 pF | at least 50 deg | 64.4 deg | 62.4 deg | ss_cold | model | met |
 | thd_h_stretch (stretch) | at most -70 dBc | -76.9 dBc | -70.7 dBc | ss_hot | extracted | met |
@@ -138,17 +145,40 @@ psrr_h_mc. The phase margins are read with every loop opened at the output
 drains (the global loop, the common-mode loop and the three Miller loops of
 each side), as how far the return ratio lies from -1 at each unity
 crossing, and a current kick in each mode after the AC runs decides that
-the loop settles at all. Iq is each output stage's Mn drain current against
+the loop settles at all. The kicks fire only in that transient, in one
+record at 200 pF, the load with the least margins. Iq is each output stage's Mn drain current against
 its nominal (1.5 mA in range H, 0.375 mA in range L), and the worse side is
 reported. iq_mc is met with 0.6 % to spare at its worst sample, so any
 change that moves Iq must rerun it.
 
-pole_ratio is open. The pole bench solves a half circuit fitted from block
-simulations, and p2 and p3 form a complex pair (3.7 MHz, damping 0.41, tt,
-range H), so the least ratio is 1. The bench holds o1, o2, o3 and the
-outputs, and folds the cascode source c3 and the Mn gate gn into its fit,
-so its figure is close but not exact. The phase margins, which judge the
-same loops directly, are met everywhere.
+pole_ratio is open. The poles bench opens the outer loop of the whole
+driver for AC only at the far end of Rf with Tian's probe, every inner loop
+closed, and fits the return ratio from 1 kHz to 1 GHz as a rational
+function whose order is the least that brings its largest relative error
+within 1e-6 (`lednam/ratfit.py`). Every pole below 200 MHz is ranked, a
+complex pair counts as a ratio of 1, and a pole with a zero within 10 % is
+a doublet, printed and not ranked. At tt in range H it finds fT 3.32 MHz, a
+pair at 3.60 MHz with damping 0.43 and a second pair at 80 MHz (damping
+0.79), and it agrees with a plain break of the outer loop within 0.8 % and
+0.4 degrees. Range L has pairs at 1.46 and 21.8 MHz. Three attempts at
+spacing the poles, recorded in `doc/failures.rst` (Pole spacing), each lost
+pm_cm or thd_h, so none was kept.
+
+Two more of the project's rows are open, on conditional stability. The
+loop bench prints the largest gain at which the drains' return ratio
+crosses -180 degrees below its last unity crossing, and the miller bench
+the same for each Miller loop opened alone at its inner plate
+(`benches/core_probed.spice`, schematic). Opening the drains opens every
+loop at once, so at low frequency the return ratio passes three
+integrating nodes and crosses -180 degrees with 110 to 121 dB in range H,
+which no nested Miller amplifier can avoid at this probe. The bench prints
+beside it the least drop of gain that would put -1 on the curve (8.6 dB at
+its smallest, range H, near 2.3 MHz). The overload bench drives 2.5 times
+full scale and shows what that means in practice. At tt the output does
+not clip, because the 2.5 V peak still fits between the rails at 3.3 V. At
+ff_hot_low in range H it clips at 2.39 V, jumps and rings, and is back
+within 1 % of the linear waveform 2.15 us after the overdrive ends, with 8
+to 10 further excursions, so both overload rows are open there.
 
 The range H spectrum (tt, extracted) is led by the 3rd harmonic at
 -80 dBc, falls to -91 dBc at the 11th and keeps a tail near -101 to
@@ -159,7 +189,7 @@ which adds 0.3 dB to the THD.
 
 ![Harmonics](doc/img/harmonics.png)
 
-With idle inputs, the mode toggle settles in 2.6 us from range H to L and
+With idle inputs, the mode toggle settles in 2.7 us from range H to L and
 in 1.4 us back. At start-up every case ends on the same 4.2 us tail of the
 output common mode, which matches the filter of the CMFB's vdd/2 reference
 (about 95 kohm and 40 pF). That tail, not the event, sets the start-up
@@ -179,10 +209,15 @@ core outside CI, one `signoff sim` a point without mismatch. thd_sweep is
 the thd_h and thd_l deck with the tone frequency, the amplitude a side and
 the range as parameters (0.505 V a side gives 2.0 Vpp at the output), and
 psrr_sweep is the psrr deck with the ripple frequency as one. Each run
-settles for at least 20 us and two periods, then analyses four periods (two
-at 10 kHz) at a step of 1/2000 of a period, at most 20 ns. At 100 kHz in
+settles for a tenth of a period and at least 4 us (a psrr point for 1.2
+periods and at least 4 us), then analyses four periods (two at 10 kHz) at a
+step of 1/1000 of a period (1/100 for psrr), at most 100 ns. At 100 kHz in
 range H and 10 kHz in range L this is exactly thd_h and thd_l, and the
-sweep repeats their figures. `python3 -m lednam.records` gathers the
+sweep repeats their figures. The committed tables were recorded with the
+earlier, longer decks (at least 20 us and two periods of settling, 1/2000
+of a period). At the thd_h, thd_l, psrr and psrr_1m conditions the shorter
+decks repeat the longer ones within 0.05 dB at ss_cold and ff_hot_low. The
+other record points were not run again. `python3 -m lednam.records` gathers the
 figures into `doc/records/thd_transistor.csv` and
 `doc/records/psrr_frequency.csv` and draws the plots below. A point whose
 run fails stays in its table as failed, and the target then fails. The 33
@@ -320,30 +355,45 @@ module of `PYTHON_EXE`) from the GDS that `make layout` builds.
 
 ## Bench run times
 
-One call of each bench at ss_cold on the extracted core, on one core, timed
-around `signoff sim signoff/lednam.toml BENCH --corner ss_cold --samples 0
--j 1` (psrr_1m with `--samples 2`) and divided by the bench's number of
-runs. They include signoff's own start-up and its extraction of the core,
-spread over the runs of the call.
+The ngspice CPU time of one run of each bench at ss_cold, as ngspice reports
+it for the run's deck (netlist loading, operating point and analyses), on
+the extracted core unless the bench says otherwise. signoff's own start-up
+and its extraction of the core come on top, once a call.
 
-| Bench | What it runs | Runs at ss_cold | Time a run |
+| Bench | What it runs | Runs in CI | CPU a run |
 |---|---|---|---|
-| thd_h | 60 us transient, 100 kHz tone, range H | 1 | 56 s |
-| thd_l | 400 us transient, 10 kHz tone, range L | 1 | 85 s |
-| loop | .ac with Tian probes, then a kick in each mode | 8 | 57 s |
-| psrr | 60 us transient, 100 mV ripple at 100 kHz on both supplies | 1 | 26 s |
-| psrr_1m | the same at 1 MHz, 34 us | 2 (samples) | 49 s |
-| iq | idle transient, schematic core | 2 | 2 s |
-| power | idle transient at tt only | 2 | 15 s |
-| toggle | mode pin toggled both ways | 1 | 37 s |
-| startup | supply ramp, outputs held at vddo, ibias late | 2 | 51 s |
-| poles | closed-loop transient, then .ac of the held stages | 2 | 19 s |
-| floor | the thd_h tone on the schematic core | 1 | 8 s |
-| model | block ramps and AC runs, the model and the extracted core at the thd_h tone | 1 | about 90 s (five corners at once, -j 3, not at ss_cold alone) |
+| thd_h | 4 us to settle, four periods of a 100 kHz tone at a 10 ns step, range H | 5 | 34 s |
+| thd_l | 10 us to settle, two periods of a 10 kHz tone at a 100 ns step, range L | 5 | 30 s |
+| loop | .ac with Tian probes at the drains in both modes, then one record with a kick in each mode at 200 pF | 40 | 25 s (200 pF) |
+| miller | each Miller loop opened alone in both modes, schematic | 40 | 6 s |
+| psrr | 12 us to settle, four periods of 100 mV ripple at 100 kHz on both supplies | 69 | 11 s |
+| psrr_1m | the same at 1 MHz, 4 us to settle | 64 | 13 s |
+| iq | idle transient, schematic core | 170 | 1 s |
+| power | idle transient at tt only | 2 | 10 s |
+| toggle | mode pin toggled both ways, 50 ns step | 5 | about 32 s |
+| startup | supply ramp, outputs held at vddo, ibias late, each a run of its own | 10 | 35 s |
+| overload | 2.5 times full scale, 100 kHz in range H and 10 kHz in range L | 20 | about 52 s |
+| poles | .ac of the whole driver with the outer loop opened at Rf, schematic | 10 | 4 s |
+| floor | the thd_h tone on the schematic core | 80 | 3 s |
+| model | block ramps and AC runs, the model and the extracted core at the thd_h tone | 5 | about 90 s (five corners at once, -j 3) |
 
-The whole of `.ci/run` on a clean clone took 1323 s (about 22 minutes) on
-8 cores on 2026-12-23, with the model bench at five corners and the three
-planted faults.
+Most decks find their operating point by Newton and gmin stepping first and
+fall back to a 100 us transient (`optran 1 1 0 100n 100u 0`). Where gmin
+stepping converges, every node agrees with the transient's operating point
+within 0.03 mV. thd_h, thd_l, power, iq, floor and overload keep the
+transient alone, because gmin stepping fails in range L at ff_hot_low and
+on the schematic core, and the fallback then costs more. The loop bench
+integrates its operating-point transient with the gear method at 1 us
+steps. Each shorter deck was checked against the longer one it replaced at
+ss_cold and ff_hot_low, and every figure moved by less than 0.05 dB,
+0.05 % or 0.01 degrees.
+
+The whole of `.ci/run` on a clean clone took 7714 s of user time (129
+CPU-minutes) and 20 minutes of wall time on 8 cores on 2026-12-23, with the
+model bench at five corners and the three planted faults. The run before
+the model bench's tone and the toggle step were shortened took 155
+CPU-minutes. On 2 cores the wall time is about the user time divided by
+two, near 65 minutes.
 
 ## Design notes
 
@@ -368,3 +418,4 @@ bench also needs OpenVAF (`openvaf`) on the path.
 | lednam/ | measurement code: FFT THD and gain, settling, phase margin, pole spacing, Iq, the model fit and the records |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
+| scripts/ | the check that lets `make` pass a missed row only when it stands in `signoff/pending` |

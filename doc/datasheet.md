@@ -92,23 +92,34 @@ core (with its capacitance), the schematic, or the Verilog-A model.
 | iq_mc | the same, every mismatch sample | within 30 % | -25.9 % | -9.6 % | +29.4 % | schematic | CI |
 | power_h | quiescent supply power, range H, 3.3 V | at most 20 mW | | 12.16 mW | | extracted | CI (tt only) |
 | power_l | quiescent supply power, range L, 3.3 V | at most 6 mW | | 3.45 mW | | extracted | CI (tt only) |
-| mode_settle | settling to 2 mV after the mode pin toggles, both ways | at most 20 us | 1.9 us | 2.6 us | 3.4 us | extracted | CI |
+| mode_settle | settling to 2 mV after the mode pin toggles, both ways | at most 20 us | 2.0 us | 2.7 us | 3.4 us | extracted | CI |
 | startup | settling to 2 mV after power-up, three cases | at most 50 us | 27.9 us | 34.8 us | 42.6 us | extracted | CI |
 | idle_common_mode_mc | idle output common mode against vdd/2, every mismatch sample | within 50 mV | -34.6 mV | -2.0 mV | +29.0 mV | schematic | CI |
 | output_floor_mc | least Mp and Mn current over the thd_h tone, every mismatch sample | at least 0.3 mA | 0.321 mA | 0.471 mA | 0.612 mA | schematic | CI |
-| pole_ratio | least spacing of the fitted poles, 100 pF | at least 2 | 1 | 1 | 1 | schematic | CI, open |
+| pole_ratio | least spacing of the exact poles of the whole driver, 100 pF | at least 2 | 1 | 1 | 1 | schematic | CI, open |
 | model_agree | model THD against the transistors at the thd_h condition | at most 4 dB | 0.04 dB | 1.10 dB | 1.49 dB | model and extracted | model |
 | model_margin | outer-loop margin of the model, range H, 100 pF | at least 50 deg | 62.4 deg | 64.4 deg | 64.9 deg | model | model |
+| loop_crossing | largest gain of the drains' return ratio at a -180 degree crossing, 0 to 200 pF | at most 0 dB | 20.5 dB | 119.3 dB | 132.3 dB | extracted | CI, open |
+| miller_crossing | the same for each Miller loop opened alone | at most 0 dB | 11.2 dB | 21.0 dB | 22.6 dB | schematic | CI, open |
+| overload_recovery | recovery to 1 % after clipping at 2.5 times full scale, 0 and 200 pF | at most 2 us | 0 us | 0 us | 2.72 us | extracted | CI, open |
+| overload_second_clips | further excursions after each clipping | 0 | 0 | 0 | 10 | extracted | CI, open |
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches
 its schematic in LVS. It measures 749.2 um by 706.0 um (0.529 mm2).
 
-Two rows are open. pole_ratio reads 1 at every corner, because the half
-circuit fitted by the pole bench has p2 and p3 as a complex pair (3.7 MHz,
-damping 0.41, tt, range H). The phase margins, which judge the same loops
-directly, are met everywhere. In the 200-sample PSRR record at tt, one
-sample (48) sits 51 mV off its common mode under the ripple, past the
-benches' 50 mV operating-point check.
+Five rows are open. pole_ratio reads 1 at every corner in both ranges: the
+exact poles of the whole driver (its outer loop opened at Rf for AC only,
+fitted as a rational function) hold a complex pair just above fT in range
+H (3.60 MHz with damping 0.43 at tt, against fT 3.32 MHz) and a second pair
+at 70 to 96 MHz. The drains' return ratio of a nested Miller amplifier
+crosses -180 degrees at high gain at low frequency, so loop_crossing reads
+more than 100 dB. Each Miller loop opened alone crosses with 11 to 23 dB
+(miller_crossing). At 2.5 times full scale the output clips only at
+3.0 V, and there, in range H, it recovers in up to 2.72 us with up to
+10 further excursions (overload rows). In the 200-sample PSRR record at
+tt, one sample (48) sits 51 mV off its common mode under the ripple, past
+the benches' 50 mV operating-point check. `doc/failures.rst` gives the
+analysis and the recorded attempts for each.
 
 ## Typical performance
 
