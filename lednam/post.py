@@ -194,10 +194,7 @@ def overload_recovery(args, bench):
 
 def return_ratio(path, mode):
     """Frequencies and return ratio of one loop ("dm" or "cm") from its probe record."""
-    data = wave.read(path, LOOP_NAMES, scale="frequency")
-    for column in LOOP_NAMES:
-        if not np.iscomplexobj(data[column]):
-            raise DataError(f"{path.name}: {column} is not complex")
+    data = wave.read_ac(path, LOOP_NAMES)
     return data["frequency"], loop.balanced_ratio(mode, *(data[column] for column in LOOP_NAMES))
 
 
@@ -275,10 +272,7 @@ def miller_ratio(bench, probes, mode):
     for kind in "vi":
         for probe in probes:
             path = bench.path(f"{mode}_{kind}_{probe}.txt")
-            data = wave.read(path, names, scale="frequency")
-            for name in names:
-                if not np.iscomplexobj(data[name]):
-                    raise DataError(f"{path.name}: {name} is not complex")
+            data = wave.read_ac(path, names)
             if frequency is None:
                 frequency = data["frequency"]
             elif data["frequency"].shape != frequency.shape or np.any(data["frequency"] != frequency):

@@ -27,14 +27,13 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg
 
-from . import bench_io, loop, poles, wave
+from . import bench_io, loop, poles, post, wave
 from .bench_io import emit
 from .wave import DataError
 
 LOOP_FILE = "loop_dm.txt"
 OP_FILE = "op.txt"
 REPORT_FILE = "poles.txt"
-PROBE = ["v1p", "v1n", "i1p", "i1n", "v2p", "v2n", "i2p", "i2n"]
 SIDES = {"p": ("v(outp)", "v(xdut.sum_p)", "v(inp_s)"), "n": ("v(outn)", "v(xdut.sum_n)", "v(inn_s)")}
 
 # The records carry about 5e-9 of relative error, where the fits of the
@@ -322,11 +321,7 @@ def pole_figure(fit, unity_hz, f_low, limit=RANK_LIMIT):
 
 def read_loop(path):
     """Frequencies and differential return ratio from the probe record."""
-    data = wave.read(path, PROBE, scale="frequency")
-    for name in PROBE:
-        if not np.iscomplexobj(data[name]):
-            raise DataError(f"{path.name}: {name} is not complex, not an AC record")
-    return data["frequency"], loop.balanced_ratio("dm", *(data[name] for name in PROBE))
+    return post.return_ratio(path, "dm")
 
 
 def read_operating_point(path, vdd):

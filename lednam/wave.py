@@ -85,6 +85,15 @@ def read(path, names, scale=None, min_rows=8):
     return result
 
 
+def read_ac(path, names):
+    """read of an AC record: every named vector must be complex."""
+    data = read(path, names, scale="frequency")
+    for name in names:
+        if not np.iscomplexobj(data[name]):
+            raise DataError(f"{Path(path).name}: {name} is not complex, not an AC record")
+    return data
+
+
 def read_op(path, names):
     """Read an operating point written by wrdata after op.
 
