@@ -388,12 +388,13 @@ steps. Each shorter deck was checked against the longer one it replaced at
 ss_cold and ff_hot_low, and every figure moved by less than 0.05 dB,
 0.05 % or 0.01 degrees.
 
-The whole of `.ci/run` on a clean clone took 7714 s of user time (129
-CPU-minutes) and 20 minutes of wall time on 8 cores on 2026-12-23, with the
-model bench at five corners and the three planted faults. The run before
-the model bench's tone and the toggle step were shortened took 155
-CPU-minutes. On 2 cores the wall time is about the user time divided by
-two, near 65 minutes.
+The whole of `.ci/run` on a clean clone took 6117 s of user time (102
+CPU-minutes) and 16 minutes of wall time on 8 cores on 2026-12-23, with the
+model bench at five corners and the three planted faults. An earlier run
+of the same benches, with other simulations sharing the machine, took 7714 s
+(129 CPU-minutes), and the run before the model bench's tone and the toggle
+step were shortened took 155 CPU-minutes. On 2 cores the wall time is about
+the user time divided by two, near 50 to 65 minutes.
 
 ## Design notes
 
